@@ -1,0 +1,3 @@
+* ecrow__fill_1 schematic
+.SUBCKT ecrow__fill_1 VGND VPWR
+.ENDS

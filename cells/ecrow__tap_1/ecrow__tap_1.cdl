@@ -1,0 +1,3 @@
+* ecrow__tap_1 schematic
+.SUBCKT ecrow__tap_1 VGND VPWR
+.ENDS

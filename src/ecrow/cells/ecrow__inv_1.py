@@ -1,0 +1,51 @@
+"""ecrow__inv_1 layout."""
+
+from ecrow import devices, row
+from ecrow import rules as table
+from ecrow.rules import nm
+
+NAME = "ecrow__inv_1"
+SITES = 3
+CLASS = "CORE"
+PINS = {"A": "INPUT", "Y": "OUTPUT"}
+NFET_W = 0.75
+PFET_W = 1.25
+L = 0.5
+
+
+def layout():
+    rules = table.load()
+    draw, bands = rules.draw, rules.bands
+    shapes = row.frame(SITES)
+    H = nm(rules.site.height)
+    templates = devices.templates()
+
+    # Place the devices, sources on the left
+    left = nm(0.185)
+    gap = (bands.pdiff_bottom - bands.ndiff_top)
+    nfet = templates["nfet"].generate(name="MN", params={"w": NFET_W, "l": L, "gate_side": "top", "reach": gap})
+    nfet.xy = [left, nm(bands.ndiff_top - NFET_W)]
+    pfet = templates["pfet"].generate(name="MP", params={"w": PFET_W, "l": L, "gate_side": "bottom", "reach": gap})
+    pfet.xy = [left, nm(bands.pdiff_bottom)]
+    n_shapes = devices.nfet_shapes(NFET_W, L, 1, "top", gap).moved(*nfet.xy)
+    p_shapes = devices.pfet_shapes(PFET_W, L, 1, "bottom", gap).moved(*pfet.xy)
+
+    # Tie the sources to the rails
+    (_, sx0, sy0, sx1, sy1), = n_shapes.pins["S"]
+    shapes.add("li1", sx0, -nm(rules.rails.li1_width) // 2, sx1, sy1)
+    (_, sx0, sy0, sx1, sy1), = p_shapes.pins["S"]
+    shapes.add("li1", sx0, sy0, sx1, H + nm(rules.rails.li1_width) // 2)
+
+    # Gate contact in the channel between the bands, under the A pin
+    (_, gx0, _, gx1, _), = n_shapes.pins["G"]
+    centre = (gx0 + gx1) // 2
+    licon = nm(draw.licon)
+    bottom = nm(bands.gate_contact_bottom)
+    shapes.add("licon1", centre - licon // 2, bottom, centre + licon // 2, bottom + licon)
+    npc = nm(draw.npc_enclosure)
+    shapes.add("npc", centre - licon // 2 - npc, bottom - npc, centre + licon // 2 + npc, bottom + licon + npc)
+
+    # Pins on tracks 1 (A) and 2 (Y)
+    row.pin_bar(shapes, "A", 1)
+    row.pin_bar(shapes, "Y", 2)
+    return row.design(NAME, shapes, [nfet, pfet])

@@ -1,0 +1,77 @@
+"""Row cell frame."""
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect, Text
+
+from ecrow import rules as table
+from ecrow.devices import Shapes
+from ecrow.rules import nm
+
+
+def frame(sites, tap=False):
+    """Boundary, wells, marker, implants and both rails of a cell of some sites."""
+    rules = table.load()
+    W, H = sites * nm(rules.site.width), nm(rules.site.height)
+    nwell = nm(rules.wells.nwell_bottom)
+    shapes = Shapes()
+
+    # Outline and markers
+    shapes.add("prBoundary", 0, 0, W, H)
+    shapes.add("areaid.standardc", 0, 0, W, H)
+    shapes.add("hvi", 0, 0, W, H)
+    shapes.add("nwell", 0, nwell, W, H)
+    shapes.add("hvntm", 0, nm(rules.marker.hvntm_bottom), W, nm(rules.marker.hvntm_top))
+
+    # Implants, swapped around the taps of a tap cell
+    if tap:
+        shapes.add("psdm", 0, nm(rules.implants.psdm_bottom_tap), W, nm(rules.implants.psdm_top_tap))
+        shapes.add("nsdm", 0, nm(rules.implants.psdm_top_tap), W, H)
+    else:
+        shapes.add("nsdm", 0, nm(rules.implants.nsdm_bottom), W, nwell)
+        shapes.add("psdm", 0, nwell, W, H)
+
+    # Rails
+    half_met1, half_li1 = nm(rules.rails.met1_width) // 2, nm(rules.rails.li1_width) // 2
+    mcon = nm(rules.draw.mcon)
+    for net, y in (("VGND", 0), ("VPWR", H)):
+        shapes.add("met1", 0, y - half_met1, W, y + half_met1)
+        shapes.pin(net, "met1", 0, y - half_met1, W, y + half_met1)
+        shapes.add("li1", 0, y - half_li1, W, y + half_li1)
+        x = nm(rules.rails.mcon_offset)
+        while x + mcon // 2 <= W:
+            shapes.add("mcon", x - mcon // 2, y - mcon // 2, x + mcon // 2, y + mcon // 2)
+            x += nm(rules.rails.mcon_pitch)
+    return shapes
+
+
+def track_x(index):
+    """Centre of li1 track index of a cell, in nm."""
+    rules = table.load()
+    return nm(rules.tracks.li1.offset) + index * nm(rules.tracks.li1.pitch)
+
+
+def pin_bar(shapes, name, index, bottom=None, top=None):
+    """A signal pin: an li1 bar on a track, drawn and marked as the pin."""
+    rules = table.load()
+    half = nm(rules.pins.min_width) // 2
+    x = track_x(index)
+    low = nm(rules.pins.bottom if bottom is None else bottom)
+    high = nm(rules.pins.top if top is None else top)
+    shapes.add("li1", x - half, low, x + half, high)
+    shapes.pin(name, "li1", x - half, low, x + half, high)
+
+
+def design(name, shapes, devices=()):
+    """A laygo2 design of a cell: its wiring shapes and its placed device instances."""
+    dsn = Design(name=name, libname="ecrow")
+    for index, (layer, purpose, x0, y0, x1, y1) in enumerate(shapes.rects):
+        dsn.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose], name=f"R{index}"))
+    for pin_name, boxes in shapes.pins.items():
+        for index, (layer, x0, y0, x1, y1) in enumerate(boxes):
+            dsn.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=pin_name, name=f"{pin_name}_{index}"))
+            dsn.append(Text(xy=np.array([(x0 + x1) // 2, (y0 + y1) // 2]), layer=[layer, "label"], text=pin_name,
+                            name=f"T_{pin_name}_{index}"))
+    for instance in devices:
+        dsn.append(instance)
+    return dsn

@@ -1,0 +1,213 @@
+"""Template rule table."""
+
+import math
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+TABLE = Path(__file__).with_name("rules.toml")
+
+# Keys that every table must hold, by section
+SCHEMA = {
+    "process": ["kit", "manufacturing_grid", "database_unit"],
+    "site": ["name", "width", "height"],
+    "tracks.li1": ["direction", "offset", "pitch"],
+    "tracks.met1": ["direction", "offset", "pitch", "width", "spacing"],
+    "tracks.met2": ["direction", "offset", "pitch", "width"],
+    "tracks.met3": ["direction", "offset", "pitch", "width"],
+    "tracks.met4": ["direction", "offset", "pitch", "width"],
+    "tracks.met5": ["direction", "offset", "pitch", "width"],
+    "rails": ["met1_width", "li1_width", "mcon_offset", "mcon_pitch"],
+    "pins": ["layer", "min_width", "min_pitch", "access_min", "bottom", "top"],
+    "wells": ["nwell_bottom"],
+    "marker": ["hvntm_bottom", "hvntm_top"],
+    "implants": ["nsdm_bottom", "psdm_top_tap", "psdm_bottom_tap"],
+    "bands": ["ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top", "gate_contact_bottom", "edge_clearance"],
+    "taps": ["max_distance", "max_pitch", "ptap_bottom", "ptap_top", "ptap_inset", "ntap_bottom", "ntap_top", "ntap_side"],
+    "devices": ["nfet", "pfet", "l_min", "w_min"],
+    "draw": ["licon", "licon_space", "licon_gate_space", "diff_licon_end", "diff_licon_side", "tap_licon_end",
+             "poly_endcap", "poly_space", "npc_enclosure", "li1_licon_end", "li1_width", "li1_space",
+             "mcon", "mcon_space", "met1_mcon_end", "met1_mcon_side"],
+    "simulation": ["delay_step", "constraint_step", "bench_step"],
+}
+
+TEXT_KEYS = {"kit", "name", "direction", "use", "layer", "nfet", "pfet"}
+ROW_TRACKS = 11
+FREE_TRACKS = 9
+EPS = 1e-9
+
+
+class RulesError(Exception):
+    """The rule table is missing, unreadable or breaks one of its relations."""
+
+
+def _namespace(value):
+    if isinstance(value, dict):
+        return SimpleNamespace(**{key: _namespace(item) for key, item in value.items()})
+    return value
+
+
+def _section(table, dotted):
+    node = table
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            return None
+        node = node[part]
+    return node
+
+
+def read(path=TABLE):
+    """Read a rule table and hold it to the schema and its relations."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RulesError(f"{path}: cannot read the rule table ({error.strerror})") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RulesError(f"{path}: not a TOML table ({error})") from None
+
+    # Check the schema
+    for dotted, keys in SCHEMA.items():
+        section = _section(table, dotted)
+        if section is None:
+            raise RulesError(f"{path}: missing section [{dotted}]")
+        for key in keys:
+            if key not in section:
+                raise RulesError(f"{path}: missing key {key} in [{dotted}]")
+            value = section[key]
+            if key in TEXT_KEYS:
+                if not isinstance(value, str) or not value:
+                    raise RulesError(f"{path}: [{dotted}] {key} must be a name, not {value!r}")
+            elif isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise RulesError(f"{path}: [{dotted}] {key} must be a number, not {value!r}")
+
+    rules = _namespace(table)
+    problems = relations(rules)
+    if problems:
+        raise RulesError(f"{path}: " + "; ".join(problems))
+    return rules
+
+
+def on_grid(value, grid):
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def free_met1_tracks(rules):
+    """The met1 tracks inside the row whose wires keep the met1 spacing from both rails."""
+    met1, height = rules.tracks.met1, rules.site.height
+    rail_edge = rules.rails.met1_width / 2
+    free = []
+    count = int(math.floor((height - met1.offset) / met1.pitch + EPS)) + 1
+    for index in range(count):
+        y = met1.offset + index * met1.pitch
+        low, high = y - met1.width / 2, y + met1.width / 2
+        if low - rail_edge >= met1.spacing - EPS and (height - rail_edge) - high >= met1.spacing - EPS:
+            free.append(round(y, 6))
+    return free
+
+
+def relations(rules):
+    """Every relation that the table must keep, as a list of broken ones."""
+    problems = []
+    site, grid = rules.site, rules.process.manufacturing_grid
+    met1, li1 = rules.tracks.met1, rules.tracks.li1
+
+    # Row and site
+    if abs(site.height - ROW_TRACKS * met1.pitch) > EPS:
+        problems.append(f"row height {site.height} is not {ROW_TRACKS} met1 pitches of {met1.pitch}")
+    if abs(site.width - li1.pitch) > EPS:
+        problems.append(f"site width {site.width} is not the li1 pitch {li1.pitch}")
+    if abs(li1.offset - site.width / 2) > EPS:
+        problems.append(f"li1 tracks at {li1.offset} do not run through the site centres")
+    if abs(rules.tracks.met2.pitch - li1.pitch) > EPS or abs(rules.tracks.met2.offset - li1.offset) > EPS:
+        problems.append("met2 tracks do not lie over the li1 tracks")
+    if abs(met1.offset - met1.pitch / 2) > EPS:
+        problems.append(f"met1 tracks at {met1.offset} are not half a pitch off the rails")
+    for name in ("li1", "met1", "met2", "met3", "met4", "met5"):
+        direction = getattr(rules.tracks, name).direction
+        if direction not in ("horizontal", "vertical"):
+            problems.append(f"{name} tracks run {direction!r}")
+
+    # Free tracks over a cell
+    free = free_met1_tracks(rules)
+    if len(free) != FREE_TRACKS:
+        problems.append(f"the rails leave {len(free)} met1 tracks free, not {FREE_TRACKS}")
+
+    # Pins
+    pins = rules.pins
+    if pins.min_pitch + EPS < li1.pitch:
+        problems.append(f"pins {pins.min_pitch} apart could share an li1 track of pitch {li1.pitch}")
+    if pins.min_width > li1.pitch - rules.draw.li1_space + EPS:
+        problems.append(f"a pin {pins.min_width} wide leaves no li1 space to the next track")
+    if not isinstance(pins.access_min, int) or pins.access_min < 1:
+        problems.append(f"access count {pins.access_min} is not a whole number of at least 1")
+    reach = [y for y in free if pins.bottom + EPS <= y - rules.draw.mcon / 2 and y + rules.draw.mcon / 2 <= pins.top + EPS]
+    if len(reach) < pins.access_min:
+        problems.append(f"a full-height pin crosses {len(reach)} free met1 tracks, fewer than {pins.access_min}")
+
+    # Bands, wells and marker
+    bands = rules.bands
+    if not 0 < bands.ndiff_bottom < bands.ndiff_top < rules.wells.nwell_bottom < bands.pdiff_bottom < bands.pdiff_top < site.height:
+        problems.append("diffusion bands, nwell edge and row edges are out of order")
+    if not (rules.marker.hvntm_bottom < bands.ndiff_bottom and bands.ndiff_top < rules.marker.hvntm_top):
+        problems.append("hvntm does not cover the n diffusion band")
+    if not (bands.ndiff_top < bands.gate_contact_bottom and bands.gate_contact_bottom + rules.draw.licon < bands.pdiff_bottom):
+        problems.append("the gate contact row does not lie between the bands")
+    if not rules.implants.nsdm_bottom < bands.ndiff_bottom:
+        problems.append("nsdm does not reach below the n diffusion band")
+    if bands.ndiff_top - bands.ndiff_bottom + EPS < rules.devices.w_min or bands.pdiff_top - bands.pdiff_bottom + EPS < rules.devices.w_min:
+        problems.append("a band is narrower than the least device width")
+
+    # Taps
+    taps = rules.taps
+    if abs(taps.max_pitch - 2 * taps.max_distance) > EPS:
+        problems.append(f"a tap every {taps.max_pitch} um does not keep every diffusion within {taps.max_distance} um")
+    if not taps.ptap_top < rules.marker.hvntm_bottom:
+        problems.append("the p-tap band reaches into hvntm")
+
+    # Devices
+    if rules.devices.l_min <= 0 or rules.devices.w_min <= 0:
+        problems.append("device limits must be positive")
+
+    # Manufacturing grid
+    for dotted, keys in SCHEMA.items():
+        section = _section(vars_of(rules), dotted)
+        for key in keys:
+            value = section[key]
+            if key in TEXT_KEYS or dotted in ("process", "simulation") or key in ("access_min", "max_distance", "max_pitch"):
+                continue
+            if not on_grid(value, grid):
+                problems.append(f"[{dotted}] {key} = {value} is off the {grid} um grid")
+    return problems
+
+
+def vars_of(space):
+    if isinstance(space, SimpleNamespace):
+        return {key: vars_of(value) for key, value in vars(space).items()}
+    return space
+
+
+def sites(rules, width):
+    """The whole number of sites in a cell width, or an error."""
+    count = width / rules.site.width
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise RulesError(f"width {width} um is not a whole number of {rules.site.width} um sites")
+    return int(round(count))
+
+
+def nm(value):
+    """A length in um as a whole number of nanometres, the layout unit."""
+    return int(round(value * 1000))
+
+
+_loaded = None
+
+
+def load():
+    """The package's own rule table, read once."""
+    global _loaded
+    if _loaded is None:
+        _loaded = read(TABLE)
+    return _loaded
