@@ -117,26 +117,29 @@ def mos(kind, w, l, fingers=1, gate_side="top", reach=None):
     return shapes
 
 
-def tap(kind, length, contacts=None):
-    """Shapes of a horizontal tap strip with a row of contacts, from (0, 0), 0.17 um tall."""
+def tap(kind, length, height=0.17, contacts=None):
+    """Shapes of a horizontal tap strip from (0, 0), its row of contacts along the top edge."""
     rules = table.load()
     draw = rules.draw
     licon, space, end = nm(draw.licon), nm(draw.licon_space), nm(draw.tap_licon_end)
-    L = nm(length)
+    L, H = nm(length), nm(height)
+    if H < licon:
+        raise DeviceError(f"{kind}: a tap {height} um tall holds no contact")
     fit = contact_count(L, end, licon, space)
     count = fit if contacts is None else contacts
     if count < 1 or count > fit:
         raise DeviceError(f"{kind}: a {length} um tap holds 1 to {fit} contacts, not {count}")
     shapes = Shapes()
-    shapes.add("tap", 0, 0, L, licon)
+    shapes.add("tap", 0, 0, L, H)
     used = count * licon + (count - 1) * space
     first = (L - used) // 2
     first -= first % 5
     for index in range(count):
         x = first + index * (licon + space)
-        shapes.add("licon1", x, 0, x + licon, licon)
-    shapes.add("li1", first - nm(draw.li1_licon_end), 0, first + used + nm(draw.li1_licon_end), licon)
-    shapes.pin("B", "li1", first - nm(draw.li1_licon_end), 0, first + used + nm(draw.li1_licon_end), licon)
+        shapes.add("licon1", x, H - licon, x + licon, H)
+    strap = (first - nm(draw.li1_licon_end), H - licon, first + used + nm(draw.li1_licon_end), H)
+    shapes.add("li1", *strap)
+    shapes.pin("B", "li1", *strap)
     return shapes
 
 
@@ -201,12 +204,12 @@ def pfet_shapes(w=0.42, l=0.5, fingers=1, gate_side="bottom", reach=None):
     return mos("pfet", w, l, fingers, gate_side, reach)
 
 
-def ptap_shapes(length=0.42, contacts=None):
-    return tap("ptap", length, contacts)
+def ptap_shapes(length=0.42, height=0.17, contacts=None):
+    return tap("ptap", length, height, contacts)
 
 
-def ntap_shapes(length=0.42, contacts=None):
-    return tap("ntap", length, contacts)
+def ntap_shapes(length=0.42, height=0.17, contacts=None):
+    return tap("ntap", length, height, contacts)
 
 
 def templates():

@@ -31,16 +31,17 @@ def frame(sites, tap=False):
         shapes.add("nsdm", 0, nm(rules.implants.nsdm_bottom), W, nwell)
         shapes.add("psdm", 0, nwell, W, H)
 
-    # Rails
+    # Half rails inside the outline, which flipped rows join into full ones
     half_met1, half_li1 = nm(rules.rails.met1_width) // 2, nm(rules.rails.li1_width) // 2
     mcon = nm(rules.draw.mcon)
-    for net, y in (("VGND", 0), ("VPWR", H)):
-        shapes.add("met1", 0, y - half_met1, W, y + half_met1)
-        shapes.pin(net, "met1", 0, y - half_met1, W, y + half_met1)
-        shapes.add("li1", 0, y - half_li1, W, y + half_li1)
+    for net, edge, inward in (("VGND", 0, 1), ("VPWR", H, -1)):
+        shapes.add("met1", 0, edge, W, edge + inward * half_met1)
+        shapes.pin(net, "met1", 0, edge, W, edge + inward * half_met1)
+        shapes.add("li1", 0, edge, W, edge + inward * half_li1)
+        low = edge + inward * nm(rules.rails.mcon_bottom)
         x = nm(rules.rails.mcon_offset)
         while x + mcon // 2 <= W:
-            shapes.add("mcon", x - mcon // 2, y - mcon // 2, x + mcon // 2, y + mcon // 2)
+            shapes.add("mcon", x - mcon // 2, low, x + mcon // 2, low + inward * mcon)
             x += nm(rules.rails.mcon_pitch)
     return shapes
 

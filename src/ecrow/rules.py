@@ -17,7 +17,7 @@ SCHEMA = {
     "tracks.met3": ["direction", "offset", "pitch", "width"],
     "tracks.met4": ["direction", "offset", "pitch", "width"],
     "tracks.met5": ["direction", "offset", "pitch", "width"],
-    "rails": ["met1_width", "li1_width", "mcon_offset", "mcon_pitch"],
+    "rails": ["met1_width", "li1_width", "mcon_bottom", "mcon_offset", "mcon_pitch"],
     "pins": ["layer", "min_width", "min_pitch", "access_min", "bottom", "top"],
     "wells": ["nwell_bottom"],
     "marker": ["hvntm_bottom", "hvntm_top"],

@@ -32,9 +32,9 @@ def layout():
 
     # Tie the sources to the rails
     (_, sx0, sy0, sx1, sy1), = n_shapes.pins["S"]
-    shapes.add("li1", sx0, -nm(rules.rails.li1_width) // 2, sx1, sy1)
+    shapes.add("li1", sx0, 0, sx1, sy1)
     (_, sx0, sy0, sx1, sy1), = p_shapes.pins["S"]
-    shapes.add("li1", sx0, sy0, sx1, H + nm(rules.rails.li1_width) // 2)
+    shapes.add("li1", sx0, sy0, sx1, H)
 
     # Gate contact in the channel between the bands, under the A pin
     (_, gx0, _, gx1, _), = n_shapes.pins["G"]

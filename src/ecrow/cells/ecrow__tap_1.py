@@ -18,10 +18,10 @@ def layout():
 
     # p-tap on the VGND rail
     inset = nm(taps.ptap_inset)
-    ptap = devices.ptap_shapes((W - 2 * inset) / 1000).moved(inset, nm(taps.ptap_bottom))
+    ptap = devices.ptap_shapes((W - 2 * inset) / 1000, taps.ptap_top - taps.ptap_bottom).moved(inset, nm(taps.ptap_bottom))
     shapes.extend(ptap)
     (_, x0, y0, x1, y1), = ptap.pins["B"]
-    shapes.add("li1", x0, -nm(rules.rails.li1_width) // 2, x1, y1)
+    shapes.add("li1", x0, 0, x1, y1)
 
     # n-tap column in the nwell, strapped to VPWR
     side = nm(taps.ntap_side)
@@ -29,6 +29,6 @@ def layout():
     ntap = ntap.moved(side, nm(taps.ntap_bottom))
     shapes.extend(ntap)
     (_, x0, y0, x1, y1), = ntap.pins["B"]
-    shapes.add("li1", x0, y0, x1, H + nm(rules.rails.li1_width) // 2)
+    shapes.add("li1", x0, y0, x1, H)
     shapes.pins.pop("B")
     return row.design(NAME, shapes)
