@@ -1,0 +1,45 @@
+# ecrow library build
+
+PYTHON_BASE ?= python3
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+BUILD := build
+TIMED := bash scripts/timed
+
+# Run the package from this tree, so that a patched copy builds its own sources
+export PYTHONPATH := $(CURDIR)/src
+
+.PHONY: all venv cells extract test signoff check clean
+
+all: extract
+
+# Set up the virtual environment
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(VENV)/.installed
+
+# Draw every cell, then write GDS, .mag and LEF
+cells: venv
+	$(TIMED) cells $(PYTHON) -m ecrow.build --out $(BUILD)
+	$(TIMED) lef $(PYTHON) -m ecrow.lef --gds $(BUILD)/gds --out $(BUILD)/lef
+
+# Extract the netlists that characterisation and signoff simulate
+extract: cells
+	$(TIMED) extract signoff extract signoff/ecrow.toml
+
+# Run the unit tests
+test: venv
+	$(TIMED) tests $(PYTHON) -m pytest -v
+
+# Judge the whole library
+signoff: all
+	$(TIMED) signoff signoff run signoff/ecrow.toml
+
+check: all test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,304 @@
+"""Rule table tests."""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from ecrow import rules
+from ecrow.rules import RulesError
+
+CASES = Path(__file__).parent / "cases" / "rules"
+TEXT = rules.TABLE.read_text()
+BASE = rules.read(rules.TABLE)
+GRID = BASE.process.manufacturing_grid
+
+
+def headers(text):
+    return [line.strip()[1:-1] for line in text.splitlines() if line.strip().startswith("[")]
+
+
+def keys_of(text, section):
+    found, current = [], None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("["):
+            current = stripped[1:-1]
+        elif current == section and "=" in stripped and not stripped.startswith("#"):
+            found.append(stripped.split("=")[0].strip())
+    return found
+
+
+def edit(section, key, literal, text=TEXT):
+    """The table with one value replaced by a TOML literal, or the key dropped when literal is None."""
+    lines, current = text.splitlines(), None
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if stripped.startswith("["):
+            current = stripped[1:-1]
+        elif current == section and re.match(rf"{re.escape(key)}\s*=", stripped):
+            lines[index] = "" if literal is None else f"{key} = {literal}"
+            return "\n".join(lines) + "\n"
+    raise LookupError(f"no key {key} in [{section}] of the rule table")
+
+
+def drop_section(section):
+    kept, current = [], None
+    for line in TEXT.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("["):
+            current = stripped[1:-1]
+        if current != section:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def value_of(dotted_key):
+    node = BASE
+    for part in dotted_key.split("."):
+        node = getattr(node, part)
+    return node
+
+
+def number(value):
+    return repr(round(value, 6))
+
+
+def read_text(tmp_path, text):
+    path = tmp_path / "rules.toml"
+    path.write_text(text)
+    return rules.read(path)
+
+
+def refused(tmp_path, text, fragment):
+    with pytest.raises(RulesError) as caught:
+        read_text(tmp_path, text)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert fragment in message
+    return message
+
+
+def shortest_top(table):
+    """The lowest pin top that still crosses the access count of free tracks."""
+    return rules.free_met1_tracks(table)[table.pins.access_min - 1] + table.draw.mcon / 2
+
+
+def highest_bottom(table):
+    return rules.free_met1_tracks(table)[-table.pins.access_min] - table.draw.mcon / 2
+
+
+# Relations, each with a value just inside and one just past its limit.
+# Each entry: id, section, key, inside value, past value, words of the message.
+G = GRID
+RELATIONS = [
+    # Row height of eleven met1 pitches
+    ("height_over", "site", "height", lambda r: r.site.height, lambda r: r.site.height + G, "row height"),
+    ("height_under", "site", "height", lambda r: r.site.height, lambda r: r.site.height - G, "row height"),
+    ("met1_pitch_over", "tracks.met1", "pitch", lambda r: r.tracks.met1.pitch, lambda r: r.tracks.met1.pitch + G, "row height"),
+
+    # Site width of one li1 pitch
+    ("site_wide", "site", "width", lambda r: r.site.width, lambda r: r.site.width + G, "site width"),
+    ("site_narrow", "site", "width", lambda r: r.site.width, lambda r: r.site.width - G, "site width"),
+    ("li1_pitch_over", "tracks.li1", "pitch", lambda r: r.tracks.li1.pitch, lambda r: r.tracks.li1.pitch + G, "site width"),
+
+    # Nine free met1 tracks between the rails
+    ("rail_wide", "rails", "met1_width",
+     lambda r: 2 * (r.tracks.met1.offset + r.tracks.met1.pitch - r.tracks.met1.width / 2 - r.tracks.met1.spacing),
+     lambda r: 2 * (r.tracks.met1.offset + r.tracks.met1.pitch - r.tracks.met1.width / 2 - r.tracks.met1.spacing) + G,
+     "met1 tracks free"),
+    ("met1_spacing_wide", "tracks.met1", "spacing",
+     lambda r: r.tracks.met1.offset + r.tracks.met1.pitch - r.tracks.met1.width / 2 - r.rails.met1_width / 2,
+     lambda r: r.tracks.met1.offset + r.tracks.met1.pitch - r.tracks.met1.width / 2 - r.rails.met1_width / 2 + G,
+     "met1 tracks free"),
+    ("met1_wire_wide", "tracks.met1", "width",
+     lambda r: 2 * (r.tracks.met1.offset + r.tracks.met1.pitch - r.rails.met1_width / 2 - r.tracks.met1.spacing),
+     lambda r: 2 * (r.tracks.met1.offset + r.tracks.met1.pitch - r.rails.met1_width / 2 - r.tracks.met1.spacing) + 2 * G,
+     "met1 tracks free"),
+
+    # Pins one li1 pitch apart, with li1 space between neighbours
+    ("pin_pitch_under", "pins", "min_pitch", lambda r: r.tracks.li1.pitch, lambda r: r.tracks.li1.pitch - G, "share an li1 track"),
+    ("pin_too_wide", "pins", "min_width",
+     lambda r: r.tracks.li1.pitch - r.draw.li1_space, lambda r: r.tracks.li1.pitch - r.draw.li1_space + G, "no li1 space"),
+
+    # Access count reachable by a full-height pin
+    ("access_over", "pins", "access_min", lambda r: rules.FREE_TRACKS, lambda r: rules.FREE_TRACKS + 1, "fewer than"),
+    ("access_zero", "pins", "access_min", lambda r: 1, lambda r: 0, "access count"),
+    ("access_not_whole", "pins", "access_min", lambda r: 2, lambda r: 2.5, "access count"),
+    ("pin_top_low", "pins", "top", lambda r: shortest_top(r), lambda r: shortest_top(r) - G, "fewer than"),
+    ("pin_bottom_high", "pins", "bottom", lambda r: highest_bottom(r), lambda r: highest_bottom(r) + G, "fewer than"),
+
+    # Bands, nwell edge and row edges in order
+    ("nwell_on_ndiff", "wells", "nwell_bottom", lambda r: r.bands.ndiff_top + G, lambda r: r.bands.ndiff_top, "out of order"),
+    ("nwell_on_pdiff", "wells", "nwell_bottom", lambda r: r.bands.pdiff_bottom - G, lambda r: r.bands.pdiff_bottom, "out of order"),
+    ("pdiff_on_edge", "bands", "pdiff_top", lambda r: r.site.height - G, lambda r: r.site.height, "out of order"),
+    ("n_band_narrow", "bands", "ndiff_top",
+     lambda r: r.bands.ndiff_bottom + r.devices.w_min, lambda r: r.bands.ndiff_bottom + r.devices.w_min - G, "narrower"),
+    ("p_band_narrow", "bands", "pdiff_top",
+     lambda r: r.bands.pdiff_bottom + r.devices.w_min, lambda r: r.bands.pdiff_bottom + r.devices.w_min - G, "narrower"),
+    ("w_min_over_n_band", "devices", "w_min",
+     lambda r: r.bands.ndiff_top - r.bands.ndiff_bottom, lambda r: r.bands.ndiff_top - r.bands.ndiff_bottom + G, "narrower"),
+    ("hvntm_bottom_on_ndiff", "marker", "hvntm_bottom", lambda r: r.bands.ndiff_bottom - G, lambda r: r.bands.ndiff_bottom, "hvntm"),
+    ("hvntm_top_on_ndiff", "marker", "hvntm_top", lambda r: r.bands.ndiff_top + G, lambda r: r.bands.ndiff_top, "hvntm"),
+    ("gate_row_on_ndiff", "bands", "gate_contact_bottom", lambda r: r.bands.ndiff_top + G, lambda r: r.bands.ndiff_top, "gate contact row"),
+    ("gate_row_on_pdiff", "bands", "gate_contact_bottom",
+     lambda r: r.bands.pdiff_bottom - r.draw.licon - G, lambda r: r.bands.pdiff_bottom - r.draw.licon, "gate contact row"),
+    ("nsdm_on_ndiff", "implants", "nsdm_bottom", lambda r: r.bands.ndiff_bottom - G, lambda r: r.bands.ndiff_bottom, "nsdm"),
+
+    # Tap pitch of twice the tap distance
+    ("tap_pitch_over", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, lambda r: 2 * r.taps.max_distance + G, "tap every"),
+    ("tap_pitch_under", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, lambda r: 2 * r.taps.max_distance - G, "tap every"),
+    ("tap_distance_over", "taps", "max_distance", lambda r: r.taps.max_pitch / 2, lambda r: r.taps.max_pitch / 2 + G, "tap every"),
+    ("ptap_in_hvntm", "taps", "ptap_top", lambda r: r.marker.hvntm_bottom - G, lambda r: r.marker.hvntm_bottom, "p-tap band"),
+]
+
+
+def literal(value):
+    return str(value) if isinstance(value, int) else number(value)
+
+
+# Check the package's own table
+def test_real_table_keeps_every_relation():
+    assert rules.relations(BASE) == []
+    assert rules.load() is rules.load()
+    print(f"rule table: {len(rules.free_met1_tracks(BASE))} free met1 tracks at {rules.free_met1_tracks(BASE)}")
+
+
+def test_real_table_values():
+    assert math.isclose(BASE.site.height, rules.ROW_TRACKS * BASE.tracks.met1.pitch)
+    assert math.isclose(BASE.site.width, BASE.tracks.li1.pitch)
+    assert len(rules.free_met1_tracks(BASE)) == rules.FREE_TRACKS
+    assert math.isclose(BASE.taps.max_pitch, 2 * BASE.taps.max_distance)
+
+
+# Hold each relation on both sides of its limit
+@pytest.mark.parametrize("case", RELATIONS, ids=[case[0] for case in RELATIONS])
+def test_relation_inside_passes(tmp_path, case):
+    name, section, key, inside, _, _ = case
+    value = inside(BASE)
+    print(f"{name}: [{section}] {key} = {literal(value)}")
+    read_text(tmp_path, edit(section, key, literal(value)))
+
+
+@pytest.mark.parametrize("case", RELATIONS, ids=[case[0] for case in RELATIONS])
+def test_relation_past_limit_fails(tmp_path, case):
+    name, section, key, _, past, fragment = case
+    value = past(BASE)
+    print(f"{name}: [{section}] {key} = {literal(value)}")
+    refused(tmp_path, edit(section, key, literal(value)), fragment)
+
+
+# Swap the edges of each band
+@pytest.mark.parametrize("band", ["ndiff", "pdiff"])
+def test_band_upside_down_fails(tmp_path, band):
+    low, high = value_of(f"bands.{band}_bottom"), value_of(f"bands.{band}_top")
+    text = edit("bands", f"{band}_bottom", number(high))
+    text = edit("bands", f"{band}_top", number(low), text)
+    refused(tmp_path, text, "out of order")
+
+
+# Move every length 0.001 um off the grid
+GRID_EXEMPT = {"process", "simulation"}
+LENGTHS = [
+    (section, key)
+    for section in headers(TEXT) if section in rules.SCHEMA and section not in GRID_EXEMPT
+    for key in keys_of(TEXT, section)
+    if key in rules.SCHEMA[section] and key not in rules.TEXT_KEYS and key not in ("access_min", "max_distance", "max_pitch")
+]
+
+
+@pytest.mark.parametrize("section,key", LENGTHS, ids=[f"{s}.{k}" for s, k in LENGTHS])
+def test_length_off_grid_fails(tmp_path, section, key):
+    value = value_of(f"{section}.{key}") + 0.001
+    refused(tmp_path, edit(section, key, number(value)), f"{key} = {number(value)} is off the {GRID} um grid")
+
+
+@pytest.mark.xfail(strict=True, reason="rules.py leaves max_distance and max_pitch out of the grid check")
+def test_tap_lengths_off_grid_fail(tmp_path):
+    text = edit("taps", "max_distance", number(BASE.taps.max_distance + 0.001))
+    text = edit("taps", "max_pitch", number(BASE.taps.max_pitch + 0.002), text)
+    refused(tmp_path, text, "off the")
+
+
+# Count whole sites in a width
+@pytest.mark.parametrize("count", [1, 2, 3, 17, 21])
+def test_whole_sites_pass(count):
+    assert rules.sites(BASE, count * BASE.site.width) == count
+
+
+@pytest.mark.parametrize("width", [2.5 * 0.48, 0.48 + 0.005, 1.44 - 0.005, 0.24, 0.0, -0.48])
+def test_part_sites_fail(width):
+    with pytest.raises(RulesError, match="not a whole number of"):
+        rules.sites(BASE, width)
+
+
+def test_nanometres():
+    assert [rules.nm(value) for value in (0.185, 4.07, 0.005, -0.38)] == [185, 4070, 5, -380]
+
+
+# Refuse a missing or unreadable table
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RulesError, match="cannot read the rule table"):
+        rules.read(tmp_path / "nokit.toml")
+
+
+def test_folder_for_file_fails(tmp_path):
+    with pytest.raises(RulesError, match="cannot read the rule table"):
+        rules.read(tmp_path)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(RulesError, match="not a TOML table"):
+        rules.read(CASES / "garbled.toml")
+
+
+def test_empty_file_fails():
+    with pytest.raises(RulesError, match=r"missing section \[process\]"):
+        rules.read(CASES / "empty.toml")
+
+
+@pytest.mark.xfail(strict=True, reason="rules.py lets UnicodeDecodeError through for a file that is not UTF-8")
+def test_file_not_utf8_fails():
+    with pytest.raises(RulesError):
+        rules.read(CASES / "not_utf8.toml")
+
+
+# Refuse a missing section or key
+@pytest.mark.parametrize("section", list(rules.SCHEMA))
+def test_missing_section_fails(tmp_path, section):
+    refused(tmp_path, drop_section(section), f"missing section [{section}]")
+
+
+SCHEMA_KEYS = [(section, key) for section, keys in rules.SCHEMA.items() for key in keys]
+
+
+@pytest.mark.parametrize("section,key", SCHEMA_KEYS, ids=[f"{s}.{k}" for s, k in SCHEMA_KEYS])
+def test_missing_key_fails(tmp_path, section, key):
+    refused(tmp_path, edit(section, key, None), f"missing key {key} in [{section}]")
+
+
+@pytest.mark.xfail(strict=True, reason="rules.py raises TypeError when a section is given as a plain value")
+def test_section_as_value_fails(tmp_path):
+    text = "wells = 2.035\n" + drop_section("wells")
+    refused(tmp_path, text, "[wells]")
+
+
+# Refuse a value of the wrong kind
+@pytest.mark.parametrize("section,key,value,fragment", [
+    ("site", "height", '"4.07"', "must be a number"),
+    ("tracks.met1", "pitch", '"0.37 um"', "must be a number"),
+    ("pins", "access_min", '"2"', "must be a number"),
+    ("pins", "access_min", "true", "must be a number"),
+    ("process", "kit", "130", "must be a name"),
+    ("site", "name", '""', "must be a name"),
+    ("devices", "nfet", "[]", "must be a name"),
+])
+def test_wrong_kind_fails(tmp_path, section, key, value, fragment):
+    refused(tmp_path, edit(section, key, value), f"[{section}] {key} {fragment}")
+
+
+@pytest.mark.xfail(strict=True, reason="rules.py raises ValueError or OverflowError on a length that is not finite")
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_length_not_finite_fails(tmp_path, value):
+    refused(tmp_path, edit("site", "height", value), "height")

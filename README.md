@@ -1,0 +1,58 @@
+# ecrow
+
+ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package that draws sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 devices and the 3.3 V row cells built from them, and writes their GDS, .mag and LEF views. The cells are meant for control logic routed densely around gate drivers, so every signal pin is an li1 bar on a track with free met1 access points over it.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | sets up `.venv`, draws every cell (`build/gds`, `build/mag`, `build/lef`) and writes the extracted netlists (`build/extracted`) |
+| `make check` | does the same, then runs the unit tests and `signoff run signoff/ecrow.toml` |
+
+Both commands do all of the set-up on a fresh machine. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
+
+## Sign-off
+
+The library is judged by `signoff`, the sign-off command of the project. Its last line is the verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, view, fault and document of the specification that is not built yet. No release is cut while that file holds a row.
+
+The specification is `signoff/ecrow.limits.toml`, a locked copy that must not be edited. Refresh it from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.10 or later | the package and its tests |
+| Magic | the .mag view, extraction and DRC (through signoff) |
+| Netgen | LVS (through signoff) |
+| KLayout | the kit's DRC deck (through signoff) and GDS reading in the LEF writer |
+| ngspice | simulation (through signoff) |
+| signoff | the sign-off of the library |
+| SKY130 kit | `$PDK_ROOT/sky130A` must hold the kit; Magic gets its rc file from there by path |
+
+The Python packages are laygo2 0.6.9, PyYAML and matplotlib (laygo2 imports both without declaring them), gdstk, numpy and klayout, with pytest for the tests. All of them are served by PyPI. laygo2's own GDS export needs gdspy and drops instance transforms, so it is not used: `ecrow.gds` writes the GDS with gdstk instead.
+
+## Cells
+
+| Cell | Function | Pins | Sites |
+|---|---|---|---|
+| `ecrow__inv_1` | Y = !A | A, Y | 3 |
+| `ecrow__tap_1` | well taps, no logic | none | 2 |
+| `ecrow__fill_1` | fill | none | 1 |
+| `ecrow__fill_2` | fill | none | 2 |
+
+Every cell has VPWR and VGND on met1 rails. Wells are tied only in `ecrow__tap_1`, so the other cells have no well pins and every row needs a tap cell at least every 28 um. A row is filled end to end with cells, taps and fill.
+
+LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW under CORE, and OpenROAD discards a whole LEF file that uses another token. The tie cell `ecrow__conb_1`, which drives both levels, will therefore be written as CLASS CORE.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `src/ecrow/rules.toml` | the template's rule table |
+| `src/ecrow/` | rule reader, devices, row frame, GDS and LEF writers |
+| `src/ecrow/cells/` | the layout source of each cell |
+| `cells/NAME/NAME.cdl` | hand-written schematics |
+| `lef/` | committed LEF abstracts and the site, written by `ecrow.lef` |
+| `signoff/` | sign-off configuration, the locked specification and the open items |
+| `doc/` | user guide |
+| `tests/` | unit tests and their cases |
