@@ -15,6 +15,7 @@ BASE = rules.read(rules.TABLE)
 GRID = BASE.process.manufacturing_grid
 
 
+# Edit the real table as text, so that keys added later are kept
 def headers(text):
     return [line.strip()[1:-1] for line in text.splitlines() if line.strip().startswith("[")]
 
@@ -65,6 +66,7 @@ def number(value):
     return repr(round(value, 6))
 
 
+# Read an edited table and return its refusal
 def read_text(tmp_path, text):
     path = tmp_path / "rules.toml"
     path.write_text(text)
@@ -76,10 +78,12 @@ def refused(tmp_path, text, fragment):
         read_text(tmp_path, text)
     message = str(caught.value)
     print(f"refused: {message}")
+    assert message.startswith(f"{tmp_path / 'rules.toml'}: ")
     assert fragment in message
     return message
 
 
+# Find the limits that follow from other entries
 def shortest_top(table):
     """The lowest pin top that still crosses the access count of free tracks."""
     return rules.free_met1_tracks(table)[table.pins.access_min - 1] + table.draw.mcon / 2
@@ -89,76 +93,86 @@ def highest_bottom(table):
     return rules.free_met1_tracks(table)[-table.pins.access_min] - table.draw.mcon / 2
 
 
-# Relations, each with a value just inside and one just past its limit.
-# Each entry: id, section, key, inside value, past value, words of the message.
+def second_track_bottom(table):
+    met1 = table.tracks.met1
+    return met1.offset + met1.pitch - met1.width / 2
+
+
+def widest_rail(table):
+    return 2 * (second_track_bottom(table) - table.tracks.met1.spacing)
+
+
+def widest_met1_spacing(table):
+    return second_track_bottom(table) - table.rails.met1_width / 2
+
+
+def widest_met1_wire(table):
+    met1 = table.tracks.met1
+    return 2 * (met1.offset + met1.pitch - table.rails.met1_width / 2 - met1.spacing)
+
+
+# List each relation at its limit
+# Each entry: id, section, key, limit, step to the inside value, step to the value past it, words of the message.
+# The met1 wire widens on both sides of its track, so its steps are doubled.
 G = GRID
 RELATIONS = [
-    # Row height of eleven met1 pitches
-    ("height_over", "site", "height", lambda r: r.site.height, lambda r: r.site.height + G, "row height"),
-    ("height_under", "site", "height", lambda r: r.site.height, lambda r: r.site.height - G, "row height"),
-    ("met1_pitch_over", "tracks.met1", "pitch", lambda r: r.tracks.met1.pitch, lambda r: r.tracks.met1.pitch + G, "row height"),
+    ("height_over", "site", "height", lambda r: r.site.height, 0, G, "row height"),
+    ("height_under", "site", "height", lambda r: r.site.height, 0, -G, "row height"),
+    ("met1_pitch_over", "tracks.met1", "pitch", lambda r: r.tracks.met1.pitch, 0, G, "row height"),
 
-    # Site width of one li1 pitch
-    ("site_wide", "site", "width", lambda r: r.site.width, lambda r: r.site.width + G, "site width"),
-    ("site_narrow", "site", "width", lambda r: r.site.width, lambda r: r.site.width - G, "site width"),
-    ("li1_pitch_over", "tracks.li1", "pitch", lambda r: r.tracks.li1.pitch, lambda r: r.tracks.li1.pitch + G, "site width"),
+    ("site_wide", "site", "width", lambda r: r.site.width, 0, G, "site width"),
+    ("site_narrow", "site", "width", lambda r: r.site.width, 0, -G, "site width"),
+    ("li1_pitch_over", "tracks.li1", "pitch", lambda r: r.tracks.li1.pitch, 0, G, "site width"),
 
-    # Nine free met1 tracks between the rails
-    ("rail_wide", "rails", "met1_width",
-     lambda r: 2 * (r.tracks.met1.offset + r.tracks.met1.pitch - r.tracks.met1.width / 2 - r.tracks.met1.spacing),
-     lambda r: 2 * (r.tracks.met1.offset + r.tracks.met1.pitch - r.tracks.met1.width / 2 - r.tracks.met1.spacing) + G,
-     "met1 tracks free"),
-    ("met1_spacing_wide", "tracks.met1", "spacing",
-     lambda r: r.tracks.met1.offset + r.tracks.met1.pitch - r.tracks.met1.width / 2 - r.rails.met1_width / 2,
-     lambda r: r.tracks.met1.offset + r.tracks.met1.pitch - r.tracks.met1.width / 2 - r.rails.met1_width / 2 + G,
-     "met1 tracks free"),
-    ("met1_wire_wide", "tracks.met1", "width",
-     lambda r: 2 * (r.tracks.met1.offset + r.tracks.met1.pitch - r.rails.met1_width / 2 - r.tracks.met1.spacing),
-     lambda r: 2 * (r.tracks.met1.offset + r.tracks.met1.pitch - r.rails.met1_width / 2 - r.tracks.met1.spacing) + 2 * G,
-     "met1 tracks free"),
+    ("rail_wide", "rails", "met1_width", widest_rail, 0, G, "met1 tracks free"),
+    ("met1_spacing_wide", "tracks.met1", "spacing", widest_met1_spacing, 0, G, "met1 tracks free"),
+    ("met1_wire_wide", "tracks.met1", "width", widest_met1_wire, 0, 2 * G, "met1 tracks free"),
 
-    # Pins one li1 pitch apart, with li1 space between neighbours
-    ("pin_pitch_under", "pins", "min_pitch", lambda r: r.tracks.li1.pitch, lambda r: r.tracks.li1.pitch - G, "share an li1 track"),
-    ("pin_too_wide", "pins", "min_width",
-     lambda r: r.tracks.li1.pitch - r.draw.li1_space, lambda r: r.tracks.li1.pitch - r.draw.li1_space + G, "no li1 space"),
+    ("pin_pitch_under", "pins", "min_pitch", lambda r: r.tracks.li1.pitch, 0, -G, "share an li1 track"),
+    ("pin_too_wide", "pins", "min_width", lambda r: r.tracks.li1.pitch - r.draw.li1_space, 0, G, "no li1 space"),
 
-    # Access count reachable by a full-height pin
-    ("access_over", "pins", "access_min", lambda r: rules.FREE_TRACKS, lambda r: rules.FREE_TRACKS + 1, "fewer than"),
-    ("access_zero", "pins", "access_min", lambda r: 1, lambda r: 0, "access count"),
-    ("access_not_whole", "pins", "access_min", lambda r: 2, lambda r: 2.5, "access count"),
-    ("pin_top_low", "pins", "top", lambda r: shortest_top(r), lambda r: shortest_top(r) - G, "fewer than"),
-    ("pin_bottom_high", "pins", "bottom", lambda r: highest_bottom(r), lambda r: highest_bottom(r) + G, "fewer than"),
+    ("access_over", "pins", "access_min", lambda r: rules.FREE_TRACKS, 0, 1, "full-height pin crosses"),
+    ("access_zero", "pins", "access_min", lambda r: 1, 0, -1, "access count"),
+    ("access_not_whole", "pins", "access_min", lambda r: 2, 0, 0.5, "access count"),
+    ("pin_top_low", "pins", "top", shortest_top, 0, -G, "full-height pin crosses"),
+    ("pin_bottom_high", "pins", "bottom", highest_bottom, 0, G, "full-height pin crosses"),
 
-    # Bands, nwell edge and row edges in order
-    ("nwell_on_ndiff", "wells", "nwell_bottom", lambda r: r.bands.ndiff_top + G, lambda r: r.bands.ndiff_top, "out of order"),
-    ("nwell_on_pdiff", "wells", "nwell_bottom", lambda r: r.bands.pdiff_bottom - G, lambda r: r.bands.pdiff_bottom, "out of order"),
-    ("pdiff_on_edge", "bands", "pdiff_top", lambda r: r.site.height - G, lambda r: r.site.height, "out of order"),
-    ("n_band_narrow", "bands", "ndiff_top",
-     lambda r: r.bands.ndiff_bottom + r.devices.w_min, lambda r: r.bands.ndiff_bottom + r.devices.w_min - G, "narrower"),
-    ("p_band_narrow", "bands", "pdiff_top",
-     lambda r: r.bands.pdiff_bottom + r.devices.w_min, lambda r: r.bands.pdiff_bottom + r.devices.w_min - G, "narrower"),
-    ("w_min_over_n_band", "devices", "w_min",
-     lambda r: r.bands.ndiff_top - r.bands.ndiff_bottom, lambda r: r.bands.ndiff_top - r.bands.ndiff_bottom + G, "narrower"),
-    ("hvntm_bottom_on_ndiff", "marker", "hvntm_bottom", lambda r: r.bands.ndiff_bottom - G, lambda r: r.bands.ndiff_bottom, "hvntm"),
-    ("hvntm_top_on_ndiff", "marker", "hvntm_top", lambda r: r.bands.ndiff_top + G, lambda r: r.bands.ndiff_top, "hvntm"),
-    ("gate_row_on_ndiff", "bands", "gate_contact_bottom", lambda r: r.bands.ndiff_top + G, lambda r: r.bands.ndiff_top, "gate contact row"),
-    ("gate_row_on_pdiff", "bands", "gate_contact_bottom",
-     lambda r: r.bands.pdiff_bottom - r.draw.licon - G, lambda r: r.bands.pdiff_bottom - r.draw.licon, "gate contact row"),
-    ("nsdm_on_ndiff", "implants", "nsdm_bottom", lambda r: r.bands.ndiff_bottom - G, lambda r: r.bands.ndiff_bottom, "nsdm"),
+    ("nwell_on_ndiff", "wells", "nwell_bottom", lambda r: r.bands.ndiff_top, G, 0, "out of order"),
+    ("nwell_on_pdiff", "wells", "nwell_bottom", lambda r: r.bands.pdiff_bottom, -G, 0, "out of order"),
+    ("pdiff_on_edge", "bands", "pdiff_top", lambda r: r.site.height, -G, 0, "out of order"),
+    ("n_band_narrow", "bands", "ndiff_top", lambda r: r.bands.ndiff_bottom + r.devices.w_min, 0, -G, "narrower than the least device width"),
+    ("p_band_narrow", "bands", "pdiff_top", lambda r: r.bands.pdiff_bottom + r.devices.w_min, 0, -G, "narrower than the least device width"),
+    ("w_min_over_n_band", "devices", "w_min", lambda r: r.bands.ndiff_top - r.bands.ndiff_bottom, 0, G, "narrower than the least device width"),
+    ("hvntm_bottom_on_ndiff", "marker", "hvntm_bottom", lambda r: r.bands.ndiff_bottom, -G, 0, "hvntm does not cover"),
+    ("hvntm_top_on_ndiff", "marker", "hvntm_top", lambda r: r.bands.ndiff_top, G, 0, "hvntm does not cover"),
+    ("gate_row_on_ndiff", "bands", "gate_contact_bottom", lambda r: r.bands.ndiff_top, G, 0, "gate contact row"),
+    ("gate_row_on_pdiff", "bands", "gate_contact_bottom", lambda r: r.bands.pdiff_bottom - r.draw.licon, -G, 0, "gate contact row"),
+    ("nsdm_on_ndiff", "implants", "nsdm_bottom", lambda r: r.bands.ndiff_bottom, -G, 0, "nsdm does not reach"),
 
-    # Tap pitch of twice the tap distance
-    ("tap_pitch_over", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, lambda r: 2 * r.taps.max_distance + G, "tap every"),
-    ("tap_pitch_under", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, lambda r: 2 * r.taps.max_distance - G, "tap every"),
-    ("tap_distance_over", "taps", "max_distance", lambda r: r.taps.max_pitch / 2, lambda r: r.taps.max_pitch / 2 + G, "tap every"),
-    ("ptap_in_hvntm", "taps", "ptap_top", lambda r: r.marker.hvntm_bottom - G, lambda r: r.marker.hvntm_bottom, "p-tap band"),
+    ("tap_pitch_over", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, 0, G, "does not keep every diffusion"),
+    ("tap_pitch_under", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, 0, -G, "does not keep every diffusion"),
+    ("tap_distance_over", "taps", "max_distance", lambda r: r.taps.max_pitch / 2, 0, G, "does not keep every diffusion"),
+    ("ptap_in_hvntm", "taps", "ptap_top", lambda r: r.marker.hvntm_bottom, -G, 0, "p-tap band reaches into hvntm"),
 ]
+
+
+# Known misses of rules.py, as strict failures
+INSIDE_MISSES = {}
+PAST_MISSES = {}
+
+
+def with_misses(misses):
+    return [
+        pytest.param(case, id=case[0], marks=[pytest.mark.xfail(strict=True, reason=misses[case[0]])] if case[0] in misses else [])
+        for case in RELATIONS
+    ]
 
 
 def literal(value):
     return str(value) if isinstance(value, int) else number(value)
 
 
-# Check the package's own table
+# Read the package's own table
 def test_real_table_keeps_every_relation():
     assert rules.relations(BASE) == []
     assert rules.load() is rules.load()
@@ -173,20 +187,41 @@ def test_real_table_values():
 
 
 # Hold each relation on both sides of its limit
-@pytest.mark.parametrize("case", RELATIONS, ids=[case[0] for case in RELATIONS])
+@pytest.mark.parametrize("case", with_misses(INSIDE_MISSES))
 def test_relation_inside_passes(tmp_path, case):
-    name, section, key, inside, _, _ = case
-    value = inside(BASE)
+    name, section, key, limit, inside, _, _ = case
+    value = limit(BASE) + inside
     print(f"{name}: [{section}] {key} = {literal(value)}")
     read_text(tmp_path, edit(section, key, literal(value)))
 
 
-@pytest.mark.parametrize("case", RELATIONS, ids=[case[0] for case in RELATIONS])
+@pytest.mark.parametrize("case", with_misses(PAST_MISSES))
 def test_relation_past_limit_fails(tmp_path, case):
-    name, section, key, _, past, fragment = case
-    value = past(BASE)
+    name, section, key, limit, _, past, fragment = case
+    value = limit(BASE) + past
     print(f"{name}: [{section}] {key} = {literal(value)}")
     refused(tmp_path, edit(section, key, literal(value)), fragment)
+
+
+# Change the row height so that only the top rail moves
+# These rows also break the row height, so the message is read for the track count alone.
+def top_rail_limit(table):
+    met1 = table.tracks.met1
+    top_free = met1.offset + rules.FREE_TRACKS * met1.pitch
+    return top_free + met1.width / 2 + met1.spacing + table.rails.met1_width / 2
+
+
+@pytest.mark.parametrize("height,count", [
+    (top_rail_limit(BASE), None),
+    (top_rail_limit(BASE) - GRID, rules.FREE_TRACKS - 1),
+    (BASE.site.height + BASE.tracks.met1.pitch, rules.FREE_TRACKS + 1),
+])
+def test_free_track_count_at_top_rail(tmp_path, height, count):
+    message = refused(tmp_path, edit("site", "height", number(height)), "row height")
+    if count is None:
+        assert "tracks free" not in message
+    else:
+        assert f"the rails leave {count} met1 tracks free, not {rules.FREE_TRACKS}" in message
 
 
 # Swap the edges of each band
@@ -214,7 +249,6 @@ def test_length_off_grid_fails(tmp_path, section, key):
     refused(tmp_path, edit(section, key, number(value)), f"{key} = {number(value)} is off the {GRID} um grid")
 
 
-@pytest.mark.xfail(strict=True, reason="rules.py leaves max_distance and max_pitch out of the grid check")
 def test_tap_lengths_off_grid_fail(tmp_path):
     text = edit("taps", "max_distance", number(BASE.taps.max_distance + 0.001))
     text = edit("taps", "max_pitch", number(BASE.taps.max_pitch + 0.002), text)
@@ -227,7 +261,10 @@ def test_whole_sites_pass(count):
     assert rules.sites(BASE, count * BASE.site.width) == count
 
 
-@pytest.mark.parametrize("width", [2.5 * 0.48, 0.48 + 0.005, 1.44 - 0.005, 0.24, 0.0, -0.48])
+SITE = BASE.site.width
+
+
+@pytest.mark.parametrize("width", [2.5 * SITE, SITE + GRID, 3 * SITE - GRID, SITE / 2, 0.0, -SITE])
 def test_part_sites_fail(width):
     with pytest.raises(RulesError, match="not a whole number of"):
         rules.sites(BASE, width)
@@ -240,7 +277,7 @@ def test_nanometres():
 # Refuse a missing or unreadable table
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RulesError, match="cannot read the rule table"):
-        rules.read(tmp_path / "nokit.toml")
+        rules.read(tmp_path / "missing.toml")
 
 
 def test_folder_for_file_fails(tmp_path):
@@ -258,7 +295,6 @@ def test_empty_file_fails():
         rules.read(CASES / "empty.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="rules.py lets UnicodeDecodeError through for a file that is not UTF-8")
 def test_file_not_utf8_fails():
     with pytest.raises(RulesError):
         rules.read(CASES / "not_utf8.toml")
@@ -278,9 +314,8 @@ def test_missing_key_fails(tmp_path, section, key):
     refused(tmp_path, edit(section, key, None), f"missing key {key} in [{section}]")
 
 
-@pytest.mark.xfail(strict=True, reason="rules.py raises TypeError when a section is given as a plain value")
 def test_section_as_value_fails(tmp_path):
-    text = "wells = 2.035\n" + drop_section("wells")
+    text = f"wells = {number(BASE.wells.nwell_bottom)}\n" + drop_section("wells")
     refused(tmp_path, text, "[wells]")
 
 
@@ -298,7 +333,6 @@ def test_wrong_kind_fails(tmp_path, section, key, value, fragment):
     refused(tmp_path, edit(section, key, value), f"[{section}] {key} {fragment}")
 
 
-@pytest.mark.xfail(strict=True, reason="rules.py raises ValueError or OverflowError on a length that is not finite")
 @pytest.mark.parametrize("value", ["nan", "inf"])
 def test_length_not_finite_fails(tmp_path, value):
     refused(tmp_path, edit("site", "height", value), "height")

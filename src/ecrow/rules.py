@@ -27,7 +27,9 @@ SCHEMA = {
     "devices": ["nfet", "pfet", "l_min", "w_min"],
     "draw": ["licon", "licon_space", "licon_gate_space", "diff_licon_end", "diff_licon_side", "tap_licon_end",
              "poly_endcap", "poly_space", "npc_enclosure", "li1_licon_end", "li1_width", "li1_space",
-             "mcon", "mcon_space", "met1_mcon_end", "met1_mcon_side"],
+             "mcon", "mcon_space", "met1_mcon_end", "met1_mcon_side", "diff_space", "diff_gate_overhang",
+             "poly_width", "poly_licon_side", "poly_licon_end", "poly_diff_space", "poly_licon_ndiff_space",
+             "poly_licon_pdiff_space"],
     "simulation": ["delay_step", "constraint_step", "bench_step"],
 }
 
@@ -60,9 +62,11 @@ def read(path=TABLE):
     """Read a rule table and hold it to the schema and its relations."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise RulesError(f"{path}: cannot read the rule table ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise RulesError(f"{path}: the rule table is not UTF-8 text") from None
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -73,6 +77,8 @@ def read(path=TABLE):
         section = _section(table, dotted)
         if section is None:
             raise RulesError(f"{path}: missing section [{dotted}]")
+        if not isinstance(section, dict):
+            raise RulesError(f"{path}: [{dotted}] must be a section, not {section!r}")
         for key in keys:
             if key not in section:
                 raise RulesError(f"{path}: missing key {key} in [{dotted}]")
@@ -82,6 +88,8 @@ def read(path=TABLE):
                     raise RulesError(f"{path}: [{dotted}] {key} must be a name, not {value!r}")
             elif isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise RulesError(f"{path}: [{dotted}] {key} must be a number, not {value!r}")
+            elif not math.isfinite(value):
+                raise RulesError(f"{path}: [{dotted}] {key} must be a finite number, not {value!r}")
 
     rules = _namespace(table)
     problems = relations(rules)
@@ -106,6 +114,11 @@ def free_met1_tracks(rules):
         if low - rail_edge >= met1.spacing - EPS and (height - rail_edge) - high >= met1.spacing - EPS:
             free.append(round(y, 6))
     return free
+
+
+def ascending(*values):
+    """True when each value lies above the one before by more than the rounding error."""
+    return all(high - low > EPS for low, high in zip(values, values[1:]))
 
 
 def relations(rules):
@@ -143,19 +156,19 @@ def relations(rules):
         problems.append(f"a pin {pins.min_width} wide leaves no li1 space to the next track")
     if not isinstance(pins.access_min, int) or pins.access_min < 1:
         problems.append(f"access count {pins.access_min} is not a whole number of at least 1")
-    reach = [y for y in free if pins.bottom + EPS <= y - rules.draw.mcon / 2 and y + rules.draw.mcon / 2 <= pins.top + EPS]
+    reach = [y for y in free if pins.bottom <= y - rules.draw.mcon / 2 + EPS and y + rules.draw.mcon / 2 <= pins.top + EPS]
     if len(reach) < pins.access_min:
         problems.append(f"a full-height pin crosses {len(reach)} free met1 tracks, fewer than {pins.access_min}")
 
     # Bands, wells and marker
     bands = rules.bands
-    if not 0 < bands.ndiff_bottom < bands.ndiff_top < rules.wells.nwell_bottom < bands.pdiff_bottom < bands.pdiff_top < site.height:
+    if not ascending(0, bands.ndiff_bottom, bands.ndiff_top, rules.wells.nwell_bottom, bands.pdiff_bottom, bands.pdiff_top, site.height):
         problems.append("diffusion bands, nwell edge and row edges are out of order")
-    if not (rules.marker.hvntm_bottom < bands.ndiff_bottom and bands.ndiff_top < rules.marker.hvntm_top):
+    if not (ascending(rules.marker.hvntm_bottom, bands.ndiff_bottom) and ascending(bands.ndiff_top, rules.marker.hvntm_top)):
         problems.append("hvntm does not cover the n diffusion band")
-    if not (bands.ndiff_top < bands.gate_contact_bottom and bands.gate_contact_bottom + rules.draw.licon < bands.pdiff_bottom):
+    if not ascending(bands.ndiff_top, bands.gate_contact_bottom, bands.gate_contact_bottom + rules.draw.licon, bands.pdiff_bottom):
         problems.append("the gate contact row does not lie between the bands")
-    if not rules.implants.nsdm_bottom < bands.ndiff_bottom:
+    if not ascending(rules.implants.nsdm_bottom, bands.ndiff_bottom):
         problems.append("nsdm does not reach below the n diffusion band")
     if bands.ndiff_top - bands.ndiff_bottom + EPS < rules.devices.w_min or bands.pdiff_top - bands.pdiff_bottom + EPS < rules.devices.w_min:
         problems.append("a band is narrower than the least device width")
@@ -164,7 +177,7 @@ def relations(rules):
     taps = rules.taps
     if abs(taps.max_pitch - 2 * taps.max_distance) > EPS:
         problems.append(f"a tap every {taps.max_pitch} um does not keep every diffusion within {taps.max_distance} um")
-    if not taps.ptap_top < rules.marker.hvntm_bottom:
+    if not ascending(taps.ptap_top, rules.marker.hvntm_bottom):
         problems.append("the p-tap band reaches into hvntm")
 
     # Devices
@@ -176,7 +189,7 @@ def relations(rules):
         section = _section(vars_of(rules), dotted)
         for key in keys:
             value = section[key]
-            if key in TEXT_KEYS or dotted in ("process", "simulation") or key in ("access_min", "max_distance", "max_pitch"):
+            if key in TEXT_KEYS or dotted in ("process", "simulation") or key == "access_min":
                 continue
             if not on_grid(value, grid):
                 problems.append(f"[{dotted}] {key} = {value} is off the {grid} um grid")
