@@ -15,7 +15,7 @@ Both commands do all of the set-up on a fresh machine. The virtual environment i
 
 The library is judged by `signoff`, the sign-off command of the project. Its last line is the verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, view, fault and document of the specification that is not built yet. No release is cut while that file holds a row.
 
-The specification is `signoff/ecrow.limits.toml`, a locked copy that must not be edited. Refresh it from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`.
+The specification is `signoff/ecrow.limits.toml`, a locked copy that must not be edited. It is refreshed from the shared lock folder with `rsync`, and signoff's lock check compares the two wherever the lock folder is present.
 
 ## Tools
 
