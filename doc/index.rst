@@ -1,0 +1,18 @@
+ecrow user guide
+================
+
+ecrow is a library of thick-oxide devices and 3.3 V row cells for SKY130. Every transistor is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and every cell sits on the site ``ecrow_hv`` (0.48 um by 4.07 um). You build the library with ``make`` and check it with ``make check``, as the README describes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Page
+     - Content
+   * - `template.rst <template.rst>`_
+     - the row template, its rule table and the stick diagrams of the two latches
+   * - `characterisation.rst <characterisation.rst>`_
+     - the characterisation method (the characteriser is not built yet)
+   * - `design_review.rst <design_review.rst>`_
+     - the findings of the design reviews and what covers each one
+
+Pages for the devices, the cells with their datasheets and the routed block come with those parts. Until then each has a row in ``signoff/pending``.
