@@ -1,0 +1,313 @@
+"""User guide pages."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from ecrow import rules as table
+from ecrow import sticks
+
+ROOT = Path(__file__).resolve().parents[2]
+COMMAND = "PYTHONPATH=src python -m ecrow.docs template"
+
+
+def n(value):
+    """A length as written in the guide."""
+    return f"{value:g}"
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def grid(headers, rows):
+    """An rst simple table."""
+    rows = [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(headers[i]), *(len(row[i]) for row in rows)) for i in range(len(headers))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(headers, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(w) for cell, w in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule, ""]
+
+
+def track_list(indices):
+    indices = list(indices)
+    if not indices:
+        return "none"
+    if len(indices) == 1:
+        return str(indices[0])
+    return ", ".join(str(i) for i in indices[:-1]) + f" and {indices[-1]}"
+
+
+# Template numbers
+
+def template_rows(rules):
+    site, tracks, rails, pins = rules.site, rules.tracks, rules.rails, rules.pins
+    wells, marker, implants, bands, taps, devices = (rules.wells, rules.marker, rules.implants, rules.bands,
+                                                     rules.taps, rules.devices)
+    free = table.free_met1_tracks(rules)
+    reach = [y for y in free if pins.bottom <= y - rules.draw.mcon / 2 and y + rules.draw.mcon / 2 <= pins.top]
+    rows = [
+        ("Row height", f"{n(site.height)} um, {table.ROW_TRACKS} met1 pitches"),
+        ("Site", f"{site.name}, {n(site.width)} by {n(site.height)} um"),
+    ]
+
+    # Add the routing tracks
+    for name in ("li1", "met1", "met2", "met3", "met4", "met5"):
+        track = getattr(tracks, name)
+        axis = "x" if track.direction == "vertical" else "y"
+        text = f"{track.direction}, {axis} = {n(track.offset)} + k * {n(track.pitch)} um"
+        if hasattr(track, "width"):
+            text += f", {n(track.width)} um wide"
+        if hasattr(track, "spacing"):
+            text += f", {n(track.spacing)} um apart"
+        if name == "li1":
+            text += ", signal pins"
+        rows.append((f"{name} tracks", text))
+    rows.append(("Free met1 tracks", f"{len(free)} over every cell, y = {n(free[0])} to {n(free[-1])} um"))
+
+    # Add the rails and pins
+    rows += [
+        ("Rails", f"VGND and VPWR, met1 {n(rails.met1_width)} um and li1 {n(rails.li1_width)} um wide, centred on "
+                  "the row edge, each cell drawing the half inside its outline"),
+        ("Rail contacts", f"mcon from {n(rails.mcon_bottom)} um off the edge, every {n(rails.mcon_pitch)} um "
+                          f"from x = {n(rails.mcon_offset)} um"),
+        ("Signal pins", f"{pins.layer} bars at least {n(pins.min_width)} um wide from y = {n(pins.bottom)} to "
+                        f"{n(pins.top)} um, on tracks at least {n(pins.min_pitch)} um apart"),
+        ("Pin access", f"at least {pins.access_min} free met1 tracks, and a full-height pin crosses {len(reach)}"),
+    ]
+
+    # Add the wells, marker and implants
+    rows += [
+        ("nwell", f"y = {n(wells.nwell_bottom)} um to the top edge"),
+        ("hvi", "the whole cell"),
+        ("hvntm", f"y = {n(marker.hvntm_bottom)} to {n(marker.hvntm_top)} um, full width, in every cell"),
+        ("nsdm", f"y = {n(implants.nsdm_bottom)} to {n(wells.nwell_bottom)} um, and "
+                 f"{n(implants.psdm_top_tap)} um to the top edge in the tap cell"),
+        ("psdm", f"y = {n(wells.nwell_bottom)} um to the top edge, and {n(implants.psdm_bottom_tap)} to "
+                 f"{n(implants.psdm_top_tap)} um in the tap cell"),
+    ]
+
+    # Add the diffusion bands and gate contacts
+    rows += [
+        ("n diffusion band", f"y = {n(bands.ndiff_bottom)} to {n(bands.ndiff_top)} um "
+                             f"({n(round(bands.ndiff_top - bands.ndiff_bottom, 3))} um)"),
+        ("p diffusion band", f"y = {n(bands.pdiff_bottom)} to {n(bands.pdiff_top)} um "
+                             f"({n(round(bands.pdiff_top - bands.pdiff_bottom, 3))} um)"),
+        ("Gate contact row", f"licon at y = {n(bands.gate_contact_bottom)} to "
+                             f"{n(round(bands.gate_contact_bottom + rules.draw.licon, 3))} um, the only poly contacts"),
+        ("Side clearance", f"diffusion {n(bands.edge_clearance)} um from the side edges"),
+    ]
+
+    # Add the taps, devices and simulation steps
+    rows += [
+        ("Tap spacing", f"every diffusion within {n(taps.max_distance)} um of a tap, so tap cells at most "
+                        f"{n(taps.max_pitch)} um apart"),
+        ("p-tap", f"y = {n(taps.ptap_bottom)} to {n(taps.ptap_top)} um, {n(taps.ptap_inset)} um in from the sides"),
+        ("n-tap", f"y = {n(taps.ntap_bottom)} to {n(taps.ntap_top)} um, {n(taps.ntap_side)} um in from the sides"),
+        ("Devices", f"{devices.nfet} and {devices.pfet}"),
+        ("Device limits", f"L at least {n(devices.l_min)} um, W at least {n(devices.w_min)} um"),
+        ("Simulation steps", f"{n(rules.simulation.delay_step)} ns for delays, "
+                             f"{n(rules.simulation.constraint_step)} ns for constraints, "
+                             f"{n(rules.simulation.bench_step)} ns for benches"),
+    ]
+    return rows
+
+
+def drawing_rows(rules):
+    draw = rules.draw
+    sizes = sticks.element_widths(rules, rules.devices.l_min)
+    pad = draw.licon + 2 * draw.poly_licon_side
+    return [
+        ("Contact (licon)", f"{n(draw.licon)} um square, {n(draw.licon_space)} um apart"),
+        ("Diffusion contact to gate", f"{n(draw.licon_gate_space)} um"),
+        ("Diffusion around a contact", f"{n(draw.diff_licon_end)} um at the end, {n(draw.diff_licon_side)} um "
+                                       "at the sides"),
+        ("Diffusion past a gate", f"{n(draw.diff_gate_overhang)} um"),
+        ("Diffusion spacing", f"{n(draw.diff_space)} um"),
+        ("Poly width and spacing", f"{n(draw.poly_width)} um and {n(draw.poly_space)} um"),
+        ("Poly end cap", f"{n(draw.poly_endcap)} um"),
+        ("Poly to diffusion", f"{n(draw.poly_diff_space)} um"),
+        ("Poly around a poly contact", f"{n(draw.poly_licon_side)} um, {n(draw.poly_licon_end)} um along y"),
+        ("Poly contact to diffusion", f"{n(draw.poly_licon_ndiff_space)} um (n), "
+                                      f"{n(draw.poly_licon_pdiff_space)} um (p)"),
+        ("li1 spacing", f"{n(draw.li1_space)} um"),
+        ("Contacted end of a strip", f"{n(sizes['end'] / 1000)} um"),
+        ("Contacted node between gates", f"{n(sizes['contact'] / 1000)} um"),
+        ("Series node between gates", f"{n(sizes['series'] / 1000)} um"),
+        ("Gate contact pad", f"{n(round(pad, 3))} um wide, one per li1 track"),
+    ]
+
+
+# Stick diagram sections
+
+def diagram_section(result, rules):
+    diagram = result.diagram
+    lines = heading(diagram.name, "~")
+    lines += [f"{diagram.about}", ""]
+    lines += ["::", ""]
+    lines += ["   " + line for line in sticks.figure(result, rules)]
+    lines += [""]
+
+    # List the transistors
+    lines += grid(["Device", "Gate", "Source", "Drain", "W (um)", "L (um)"],
+                  [(t["device"], t["gate"], t["source"], t["drain"], n(t["w"]), n(t["l"])) for t in result.transistors])
+
+    # Tabulate the strips and band sums
+    rows = []
+    for item in result.placed:
+        gates = sum(1 for element in item.strip.elements if isinstance(element, sticks.Gate))
+        rows.append((item.strip.band, item.strip.text, gates, n(item.x0 / 1000), n(item.width / 1000)))
+    lines += grid(["Band", "Strip", "Gates", "x (um)", "Width (um)"], rows)
+    rows = []
+    for band in sticks.BANDS:
+        count = sum(1 for item in result.placed if item.strip.band == band)
+        used = result.band_sums[band]
+        rows.append((band, count, n(used / 1000), n(result.available / 1000), n((result.available - used) / 1000)))
+    lines += grid(["Band", "Strips", "Sum (um)", "Room (um)", "Left (um)"], rows)
+    lines += [f"The wider band needs {n(result.need / 1000)} um of the {n(result.available / 1000)} um between the "
+              f"side clearances of {diagram.sites} sites, so the diagram fits with "
+              f"{n((result.available - result.need) / 1000)} um to spare.", ""]
+
+    # List the split columns
+    if result.split_columns:
+        rows = [(c["n"], c["n_net"], c["n_track"], c["p"], c["p_net"], c["p_track"], n(c["offset"]))
+                for c in result.split_columns]
+        lines += ["The split columns, with the track of each gate contact pad:", ""]
+        lines += grid(["n gate", "Net", "Track", "p gate", "Net", "Track", "p offset (um)"], rows)
+
+    # Name the pin tracks and the tracks left
+    pins = ", ".join(f"{pin} on {track}" for pin, (_, track) in diagram.pins.items())
+    free = [track["index"] for track in result.free_tracks]
+    lines += [f"The pins use tracks {pins}. Tracks {track_list(free)} are clear over the full pin height, and every "
+              "other track is blocked by a contact, pad or crossing of another net.", ""]
+    return lines
+
+
+def template_page(rules=None):
+    rules = rules or table.load()
+    results = [sticks.check(diagram, rules) for diagram in sticks.diagrams()]
+    lines = [f".. Generated by `{COMMAND}`; do not edit.", ""]
+    lines += heading("Row template", "=")
+    lines += [
+        "Every ecrow cell is drawn on one row template. A row is a whole number of sites wide and as tall as "
+        "the site, with VGND along the bottom edge and VPWR along the top. Rows are flipped in turn, so that two "
+        "rows share each rail. The n devices sit in a band above VGND, the p devices in a band below VPWR inside "
+        "the nwell, and every gate is contacted in the channel between the two bands. Signal pins are vertical li1 "
+        "bars on the li1 tracks, so the router reaches them from any of the free met1 tracks that cross them.",
+        "",
+        "A logic cell draws nothing outside its outline, because the area limits are measured on the bounding box "
+        "of the whole layout. For the same reason the rails are split along the row edge, and every cell draws "
+        "only its own half of each rail.",
+        "",
+    ]
+
+    # Tabulate the template numbers
+    lines += heading("Template numbers", "-")
+    lines += ["All lengths are in um, and every y is measured from the bottom edge of the cell. The numbers are read "
+              "from the rule table of the package.", ""]
+    lines += grid(["Item", "Value"], template_rows(rules))
+
+    # Explain the tap cell
+    lines += heading("Tap cell", "-")
+    lines += [
+        "Logic cells hold no taps. The tap cell ecrow__tap_1 is two sites wide and holds a p-tap along the VGND "
+        "edge, strapped to the rail in li1, and a column of n-tap in the nwell, strapped to VPWR. You place a tap "
+        "cell in every row, with no more than the tap spacing of the table between two of them. The latch-up rules of Magic's sky130A technology "
+        "file (LU.2 and LU.3) flag any diffusion more than 15 um from a tap of the other type, so the spacing "
+        "keeps 1 um in hand.",
+        "",
+        "The other layers of the row are placed around that p-tap. Magic derives hvntm by growing MV n diffusion "
+        "by 0.185 um and cuts it back to 0.185 um from any MV p-tap, so the drawn hvntm starts 0.185 um above the "
+        "p-tap and the n band starts 0.185 um above the hvntm edge. The stripe runs through every cell, fill and "
+        "tap cells included, so that hvntm never leaves a gap narrower than its 0.7 um spacing between two cells. "
+        "The nwell edge keeps the 0.34 um that n diffusion "
+        "needs from the nwell, and the p band starts 0.33 um inside it, the nwell's enclosure of MV p diffusion.",
+        "",
+        "The tap cell swaps the implants. Its psdm covers the p-tap, which lies on the cell edge, so the psdm "
+        "runs across the edge into the neighbouring row. It is the only shape of the tap cell "
+        "outside its outline. It reaches the height at which nsdm begins in every logic cell, so a tap "
+        "cell in the flipped row below never overlaps the nsdm of a logic cell above it, and each half is the "
+        "0.38 um minimum implant width on its own.",
+        "",
+    ]
+
+    # Describe the stick diagrams
+    lines += heading("Stick diagrams", "-")
+    lines += [
+        "The two densest cells of the library, the latch ecrow__dlxtp_1 and the clock gate ecrow__dlclkp_1, "
+        "are drawn below as stick diagrams in the widths that their area limits allow. The diagrams are data in "
+        "the package (ecrow.sticks), and every number on this page is computed from them and from the rule "
+        "table when the page is written. If you change a diagram or the rule table, write the page again with "
+        "the command in its first line. A diagram that does not fit stops the command.",
+        "",
+        "A diagram is a list of diffusion strips. Each strip is a sequence of nodes and gates, in which a "
+        "contacted node is written [NET], a series node without a contact (NET) and a gate DEVICE:NET. The width of a strip "
+        "follows from the table below, and the strips of a band are placed at the diffusion spacing. A band fits "
+        "when its strips, with the spacing between them, take no more than the cell width less the side "
+        "clearance on both sides. The wider of the two bands decides the fit.",
+        "",
+    ]
+    lines += grid(["Drawing number", "Value"], drawing_rows(rules))
+    lines += [
+        "The check also places the strips at the x given in the diagram, with n strips against the bottom of "
+        "the n band and p strips against the top of the p band, and then checks the channel and the pins:",
+        "",
+        "* Every gate has a poly contact pad in the gate contact row, centred on an li1 track. The pad overlaps "
+        "its gate by at least the poly width and joins at most one n gate and one p gate of the same net.",
+        "* The end caps, pads and necks of different nets keep the poly spacing, measured along the axis that "
+        "separates them most. Pad contacts keep their spacing to n and p diffusion.",
+        "* Contacts, pad straps, pin bars and channel crossings of different nets keep the li1 spacing.",
+        "* An input pin lies on a pad of its own net, and an output pin passes over a contact of its net in "
+        "every band that has one.",
+        "* Every internal net that is contacted in both bands crosses the channel in li1 on a named track, and "
+        "no pin bar separates the contacts, pads and crossing of another net, because the diagrams wire internal "
+        "nets in li1 only and leave met1 to the router.",
+        "",
+        "The paths of the internal nets inside the bands are not drawn, so the check does not prove that the "
+        "li1 between a net's contacts, pads and crossing can be routed. The npc layer must be drawn as one stripe "
+        "along the gate contact row, because the pads on neighbouring tracks are closer than the npc spacing.",
+        "",
+        "A split column is a place where an n gate and the p gate above it carry different nets, as the clock "
+        "gates of every clocked inverter do. It needs two pads on neighbouring tracks, one for each gate. A pad "
+        "must overlap its own gate by the poly width, which leaves a 0.5 um gate a range of 0.47 um for the pad "
+        "centre, less than the track pitch. The p strips of the latch cores are therefore offset from their n "
+        "strips (the p offset in the tables), so that the two pads of a split column fall on neighbouring tracks. A pad "
+        "can overhang its gate and come closer than the poly spacing, in x, to the next gate of another net. "
+        "That is allowed only because the diffusions stop short of the channel. The strips are narrower than "
+        "their bands and are drawn against the rails, so the end caps of the next gates stay far enough below and "
+        "above the gate contact row.",
+        "",
+        "In the figures each character stands for 0.08 um. A # is a contacted node, - a series node, and a gate "
+        "shows its net between bars. Device names are written outside the strips and contact nets inside them. "
+        "The rows in the channel give the track of every pad (by net), crossing and pin, so you can read off "
+        "which tracks are left for pins. In the transistor tables a device with a terminal on a rail has its "
+        "source there.",
+        "",
+    ]
+    for result in results:
+        lines += diagram_section(result, rules)
+    while lines and lines[-1] == "":
+        lines.pop()
+    return "\n".join(lines) + "\n"
+
+
+PAGES = {"template": ("template.rst", template_page)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the pages of the user guide")
+    parser.add_argument("pages", nargs="+", choices=sorted(PAGES), help="pages to write")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the guide")
+    args = parser.parse_args(argv)
+    for page in args.pages:
+        name, write = PAGES[page]
+        path = Path(args.out) / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(write())
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,786 @@
+"""Stick diagrams of the densest row cells."""
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ecrow import rules as table
+from ecrow.rules import nm
+
+RAILS = {"n": "VGND", "p": "VPWR"}
+BANDS = ("n", "p")
+NAME = r"[A-Za-z_][A-Za-z0-9_]*"
+DIAGRAM_KEYS = {"name", "sites", "about", "pins", "strips", "pads", "crossings"}
+STRIP_KEYS = {"band", "w", "l", "at", "sticks"}
+PAD_KEYS = {"gates", "track"}
+PIN_KEYS = {"direction", "track"}
+
+
+class StickError(ValueError):
+    """A stick diagram that cannot be read, or one that does not fit its cell."""
+
+
+@dataclass(frozen=True)
+class Contact:
+    net: str
+
+
+@dataclass(frozen=True)
+class Series:
+    net: str
+
+
+@dataclass(frozen=True)
+class Gate:
+    device: str
+    net: str
+
+
+@dataclass
+class Strip:
+    band: str
+    w: float
+    l: float
+    elements: list
+    at: float = None
+    text: str = ""
+
+
+@dataclass
+class Pad:
+    gates: tuple
+    track: int
+
+
+@dataclass
+class Diagram:
+    name: str
+    sites: int
+    about: str
+    pins: dict
+    strips: list
+    pads: list
+    crossings: dict
+
+
+@dataclass
+class Placed:
+    """A strip with its diffusion box and the x range of every element, in nm."""
+    strip: Strip
+    x0: int
+    x1: int
+    y0: int
+    y1: int
+    spans: list = field(default_factory=list)
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+
+@dataclass
+class Result:
+    """Everything measured on a diagram, lengths in nm."""
+    diagram: Diagram
+    cell_width: int
+    available: int
+    band_sums: dict
+    placed: list
+    transistors: list
+    split_columns: list
+    tracks: list
+    problems: list
+
+    @property
+    def need(self):
+        return max(self.band_sums.values())
+
+    @property
+    def free_tracks(self):
+        return [track for track in self.tracks if track["use"] is None and not track["blocked"]]
+
+
+# Reading
+
+def parse_strip(text):
+    """The elements of a strip written as contacts [NET], series nodes (NET) and gates DEVICE:NET."""
+    if not isinstance(text, str) or not text.strip():
+        raise StickError(f"strip {text!r} is not a sequence of sticks")
+    elements = []
+    for token in text.split():
+        if match := re.fullmatch(rf"\[({NAME})\]", token):
+            elements.append(Contact(match.group(1)))
+        elif match := re.fullmatch(rf"\(({NAME})\)", token):
+            elements.append(Series(match.group(1)))
+        elif match := re.fullmatch(rf"({NAME}):({NAME})?", token):
+            if not match.group(2):
+                raise StickError(f"gate {match.group(1)} in strip '{text}' has no net")
+            elements.append(Gate(match.group(1), match.group(2)))
+        elif re.fullmatch(NAME, token):
+            raise StickError(f"gate {token} in strip '{text}' has no net (write {token}:NET)")
+        else:
+            raise StickError(f"unknown element {token!r} in strip '{text}'")
+
+    # Check that contacts close the strip and that nodes and gates alternate
+    for end in (elements[0], elements[-1]):
+        if not isinstance(end, Contact):
+            raise StickError(f"strip '{text}' must begin and end with a contact, not {token_of(end)}")
+    if len(elements) < 3:
+        raise StickError(f"strip '{text}' holds no gate")
+    for index, element in enumerate(elements):
+        if index % 2 == 1 and not isinstance(element, Gate):
+            raise StickError(f"strip '{text}': {token_of(elements[index - 1])} and {token_of(element)} "
+                             "have no gate between them")
+        if index % 2 == 0 and isinstance(element, Gate):
+            raise StickError(f"strip '{text}': {token_of(elements[index - 1])} and {token_of(element)} "
+                             "have no node between them")
+    return elements
+
+
+def token_of(element):
+    if isinstance(element, Contact):
+        return f"[{element.net}]"
+    if isinstance(element, Series):
+        return f"({element.net})"
+    return f"{element.device}:{element.net}"
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise StickError(f"{what} must be a number, not {value!r}")
+    return float(value)
+
+
+def _whole(value, what):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise StickError(f"{what} must be a whole number, not {value!r}")
+    return value
+
+
+def _name(value, what):
+    if not isinstance(value, str) or not re.fullmatch(NAME, value):
+        raise StickError(f"{what} {value!r} is not a name")
+    return value
+
+
+def _keys(entry, allowed, required, what):
+    if not isinstance(entry, dict):
+        raise StickError(f"{what} must be a table, not {entry!r}")
+    unknown = set(entry) - allowed
+    if unknown:
+        raise StickError(f"{what}: unknown keys {', '.join(sorted(unknown))}")
+    missing = [key for key in required if key not in entry]
+    if missing:
+        raise StickError(f"{what}: missing {', '.join(missing)}")
+
+
+def from_table(entry):
+    """A diagram from plain data, as written in this module or read from TOML."""
+    label = f"diagram {entry.get('name')!r}" if isinstance(entry, dict) else "diagram"
+    _keys(entry, DIAGRAM_KEYS, ["name", "sites", "pins", "strips", "pads"], label)
+    name = _name(entry["name"], "cell name")
+    sites = _whole(entry["sites"], f"{name}: sites")
+    if sites < 1:
+        raise StickError(f"{name}: sites = {sites} is not at least 1")
+    about = entry.get("about", "")
+    if not isinstance(about, str):
+        raise StickError(f"{name}: about must be text")
+
+    # Read the strips
+    if not isinstance(entry["strips"], list) or not entry["strips"]:
+        raise StickError(f"{name}: strips must be a list of at least one strip")
+    strips = []
+    for index, item in enumerate(entry["strips"]):
+        what = f"{name}: strip {index + 1}"
+        _keys(item, STRIP_KEYS, ["band", "w", "sticks"], what)
+        if item["band"] not in BANDS:
+            raise StickError(f"{what}: band {item['band']!r} is neither n nor p")
+        strips.append(Strip(
+            band=item["band"],
+            w=_number(item["w"], f"{what}: w"),
+            l=_number(item["l"], f"{what}: l") if "l" in item else None,
+            elements=parse_strip(item["sticks"]),
+            at=_number(item["at"], f"{what}: at") if "at" in item else None,
+            text=item["sticks"],
+        ))
+
+    # Read the pads
+    if not isinstance(entry["pads"], list):
+        raise StickError(f"{name}: pads must be a list")
+    pads = []
+    for index, item in enumerate(entry["pads"]):
+        what = f"{name}: pad {index + 1}"
+        _keys(item, PAD_KEYS, ["gates", "track"], what)
+        gates = item["gates"].split() if isinstance(item["gates"], str) else []
+        if not gates or len(set(gates)) < len(gates) or not all(re.fullmatch(NAME, gate) for gate in gates):
+            raise StickError(f"{what}: gates {item['gates']!r} is not a list of distinct device names")
+        pads.append(Pad(tuple(gates), _whole(item["track"], f"{what}: track")))
+
+    # Read the pins and crossings
+    if not isinstance(entry["pins"], dict):
+        raise StickError(f"{name}: pins must be a table")
+    pins = {}
+    for pin, item in entry["pins"].items():
+        _name(pin, f"{name}: pin")
+        _keys(item, PIN_KEYS, ["direction", "track"], f"{name}: pin {pin}")
+        if item["direction"] not in ("input", "output"):
+            raise StickError(f"{name}: pin {pin} has direction {item['direction']!r}")
+        pins[pin] = (item["direction"], _whole(item["track"], f"{name}: pin {pin} track"))
+    crossings = entry.get("crossings", {})
+    if not isinstance(crossings, dict):
+        raise StickError(f"{name}: crossings must be a table")
+    crossings = {_name(net, f"{name}: crossing"): _whole(track, f"{name}: crossing {net}")
+                 for net, track in crossings.items()}
+    return Diagram(name, sites, about, pins, strips, pads, crossings)
+
+
+def read(path):
+    """A diagram from a TOML file."""
+    path = Path(path)
+    try:
+        entry = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise StickError(f"{path}: cannot read the diagram ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise StickError(f"{path}: not a TOML diagram ({error})") from None
+    return from_table(entry)
+
+
+# Geometry
+
+def spacing(a, b):
+    """Distance between two boxes (x0, y0, x1, y1) along the axis that separates them most."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return max(dx, dy)
+
+
+def overlap(a0, a1, b0, b1):
+    return min(a1, b1) - max(a0, b0)
+
+
+def um(value):
+    return value / 1000
+
+
+def track_x(rules, index):
+    return nm(rules.tracks.li1.offset) + index * nm(rules.tracks.li1.pitch)
+
+
+def clashes(objects, limit):
+    """Pairs of (net, name, box) of different nets closer than limit."""
+    for (net_a, name_a, box_a), (net_b, name_b, box_b) in itertools.combinations(objects, 2):
+        if net_a != net_b and spacing(box_a, box_b) < limit:
+            yield name_a, name_b, spacing(box_a, box_b)
+
+
+# Strip widths
+
+def element_widths(rules, length):
+    """Width in nm of each kind of strip element."""
+    draw = rules.draw
+    licon, gap = nm(draw.licon), nm(draw.licon_gate_space)
+    return {
+        "end": max(nm(draw.diff_licon_end) + licon + gap, nm(draw.diff_gate_overhang)),
+        "contact": 2 * gap + licon,
+        "series": nm(draw.poly_space),
+        "gate": nm(length),
+    }
+
+
+def spans(rules, strip, x0=0):
+    """(element, x0, x1) of every element of a strip that starts at x0, in nm."""
+    sizes = element_widths(rules, strip.l or rules.devices.l_min)
+    last = len(strip.elements) - 1
+    out, x = [], x0
+    for index, element in enumerate(strip.elements):
+        if isinstance(element, Gate):
+            size = sizes["gate"]
+        elif isinstance(element, Series):
+            size = sizes["series"]
+        else:
+            size = sizes["end"] if index in (0, last) else sizes["contact"]
+        out.append((element, x, x + size))
+        x += size
+    return out
+
+
+def strip_width(rules, strip):
+    """Width in nm of a strip's diffusion."""
+    return spans(rules, strip)[-1][2]
+
+
+def band_sum(rules, strips):
+    """Width in nm of a band's strips side by side at the diffusion spacing."""
+    if not strips:
+        return 0
+    return sum(strip_width(rules, strip) for strip in strips) + (len(strips) - 1) * nm(rules.draw.diff_space)
+
+
+def contact_centre(rules, spans_of_strip, index):
+    """x of the contact at an index of a strip, kept off the gate beside it."""
+    licon, gap = nm(rules.draw.licon), nm(rules.draw.licon_gate_space)
+    _, x0, x1 = spans_of_strip[index]
+    if index == 0:
+        return x1 - gap - licon // 2
+    if index == len(spans_of_strip) - 1:
+        return x0 + gap + licon // 2
+    return (x0 + x1) // 2
+
+
+# Measuring
+
+def _check_sizes(diagram, rules, problems):
+    bands, devices, grid = rules.bands, rules.devices, rules.process.manufacturing_grid
+    heights = {"n": bands.ndiff_top - bands.ndiff_bottom, "p": bands.pdiff_top - bands.pdiff_bottom}
+    for index, strip in enumerate(diagram.strips):
+        label = f"strip {index + 1} ({strip.band})"
+        length = strip.l or devices.l_min
+        if strip.w + 1e-9 < devices.w_min:
+            problems.append(f"{label}: W = {strip.w} um is below the least width {devices.w_min} um")
+        if length + 1e-9 < devices.l_min:
+            problems.append(f"{label}: L = {length} um is below the least length {devices.l_min} um")
+        if strip.w > heights[strip.band] + 1e-9:
+            problems.append(f"{label}: W = {strip.w} um is taller than the {strip.band} band "
+                            f"({heights[strip.band]:.3f} um)")
+        for what, value in (("W", strip.w), ("L", length), ("at", strip.at)):
+            if value is not None and not table.on_grid(value, grid):
+                problems.append(f"{label}: {what} = {value} um is off the {grid} um grid")
+
+
+def _place(diagram, rules, width, problems):
+    """Strips at their x, n strips against the bottom of the n band and p strips against the top of the p band."""
+    bands = rules.bands
+    edge = nm(bands.edge_clearance)
+    placed = []
+    for band in BANDS:
+        cursor = edge
+        for strip in (s for s in diagram.strips if s.band == band):
+            x0 = cursor if strip.at is None else nm(strip.at)
+            if x0 < cursor:
+                problems.append(f"strip '{strip.text}' starts at {um(x0):.3f} um, left of {um(cursor):.3f} um")
+            if band == "n":
+                y0, y1 = nm(bands.ndiff_bottom), nm(bands.ndiff_bottom) + nm(strip.w)
+            else:
+                y0, y1 = nm(bands.pdiff_top) - nm(strip.w), nm(bands.pdiff_top)
+            item = Placed(strip, x0, x0 + strip_width(rules, strip), y0, y1, spans(rules, strip, x0))
+            placed.append(item)
+            cursor = item.x1 + nm(rules.draw.diff_space)
+        ends = [item.x1 for item in placed if item.strip.band == band]
+        if ends and max(ends) > width - edge:
+            problems.append(f"{band} band ends at {um(max(ends)):.3f} um, past {um(width - edge):.3f} um")
+    return placed
+
+
+def _transistors(placed, rules):
+    out = []
+    for item in placed:
+        strip = item.strip
+        for index, element in enumerate(strip.elements):
+            if not isinstance(element, Gate):
+                continue
+            source, drain = strip.elements[index - 1].net, strip.elements[index + 1].net
+            if drain == RAILS[strip.band]:
+                source, drain = drain, source
+            out.append({
+                "device": element.device, "band": strip.band,
+                "model": rules.devices.nfet if strip.band == "n" else rules.devices.pfet,
+                "gate": element.net, "source": source, "drain": drain,
+                "w": strip.w, "l": strip.l or rules.devices.l_min,
+            })
+    return out
+
+
+def _split_columns(gates, pad_of):
+    """n gates and the p gates they overlap most, where the two carry different nets."""
+    def partner(device):
+        band, _, x0, x1, _ = gates[device]
+        best = max(((overlap(x0, x1, other[2], other[3]), name) for name, other in gates.items() if other[0] != band),
+                   default=(0, None))
+        return best[1] if best[0] > 0 else None
+
+    columns = []
+    for n_device, (band, n_net, n_x0, _, _) in gates.items():
+        if band != "n":
+            continue
+        p_device = partner(n_device)
+        if p_device is None or partner(p_device) != n_device or gates[p_device][1] == n_net:
+            continue
+        columns.append({
+            "n": n_device, "p": p_device, "n_net": n_net, "p_net": gates[p_device][1],
+            "n_track": pad_of[n_device].track if n_device in pad_of else None,
+            "p_track": pad_of[p_device].track if p_device in pad_of else None,
+            "offset": um(gates[p_device][2] - n_x0),
+        })
+    return columns
+
+
+def measure(diagram, rules=None):
+    """Place a diagram and hold it to the template, listing every broken rule in problems."""
+    rules = rules or table.load()
+    draw, bands = rules.draw, rules.bands
+    problems = []
+    width = diagram.sites * nm(rules.site.width)
+    height = nm(rules.site.height)
+    available = width - 2 * nm(bands.edge_clearance)
+    licon = nm(draw.licon)
+
+    # Hold the devices to their limits
+    _check_sizes(diagram, rules, problems)
+
+    # Sum the bands against the cell
+    band_sums = {band: band_sum(rules, [s for s in diagram.strips if s.band == band]) for band in BANDS}
+    for band in BANDS:
+        if band_sums[band] > available:
+            problems.append(f"{band} band needs {um(band_sums[band]):.3f} um, more than the "
+                            f"{um(available):.3f} um inside the edge clearance of {diagram.sites} sites")
+
+    # Place the strips and collect their gates, contacts and series nodes
+    placed = _place(diagram, rules, width, problems)
+    gates, contacts, series = {}, {band: [] for band in BANDS}, []
+    for item in placed:
+        band = item.strip.band
+        for index, (element, x0, x1) in enumerate(item.spans):
+            if isinstance(element, Gate):
+                if element.device in gates:
+                    problems.append(f"device {element.device} is drawn twice")
+                gates[element.device] = (band, element.net, x0, x1, item)
+            elif isinstance(element, Contact):
+                contacts[band].append((element.net, contact_centre(rules, item.spans, index), item))
+            else:
+                series.append(element.net)
+    contact_nets = {band: {net for net, _, _ in contacts[band]} for band in BANDS}
+    gate_nets = {net for _, net, _, _, _ in gates.values()}
+
+    # Keep series nodes private and each rail in its own band
+    for net in series:
+        if series.count(net) > 1 or any(net in contact_nets[band] for band in BANDS) or net in gate_nets:
+            problems.append(f"series node {net} is joined to something else, so it needs a contact")
+    for band in BANDS:
+        other = RAILS["p" if band == "n" else "n"]
+        if other in contact_nets[band]:
+            problems.append(f"{other} is contacted in the {band} band")
+    transistors = _transistors(placed, rules)
+
+    # Give every gate exactly one pad
+    pad_of = {}
+    for pad in diagram.pads:
+        where = f"pad at track {pad.track}"
+        if not 0 <= pad.track < diagram.sites:
+            problems.append(f"{where} lies outside the {diagram.sites} tracks of the cell")
+        unknown = [g for g in pad.gates if g not in gates]
+        if unknown:
+            problems.append(f"{where} names no device {', '.join(unknown)}")
+            continue
+        nets = {gates[g][1] for g in pad.gates}
+        if len(nets) > 1:
+            problems.append(f"{where} joins gates of {', '.join(sorted(nets))}")
+        for band in BANDS:
+            if sum(1 for g in pad.gates if gates[g][0] == band) > 1:
+                problems.append(f"{where} joins more than one {band} gate")
+        for g in pad.gates:
+            if g in pad_of:
+                problems.append(f"gate {g} has two pads")
+            pad_of[g] = pad
+    for device, (_, net, _, _, _) in gates.items():
+        if device not in pad_of:
+            problems.append(f"gate {device} ({net}) has no pad in the channel")
+
+    # Build the channel poly from end caps, pads and the necks that join them
+    cap = nm(draw.poly_endcap)
+    half_pad = licon // 2 + nm(draw.poly_licon_side)
+    cut_y0 = nm(bands.gate_contact_bottom)
+    pad_y0, pad_y1 = cut_y0 - nm(draw.poly_licon_end), cut_y0 + licon + nm(draw.poly_licon_end)
+    poly, pad_boxes = [], []
+    for device, (band, net, x0, x1, item) in gates.items():
+        if band == "n":
+            poly.append((net, device, (x0, item.y1, x1, item.y1 + cap)))
+        else:
+            poly.append((net, device, (x0, item.y0 - cap, x1, item.y0)))
+    for pad in diagram.pads:
+        if any(g not in gates for g in pad.gates):
+            continue
+        centre, net = track_x(rules, pad.track), gates[pad.gates[0]][1]
+        box = (centre - half_pad, pad_y0, centre + half_pad, pad_y1)
+        cut = (centre - licon // 2, cut_y0, centre + licon // 2, cut_y0 + licon)
+        pad_boxes.append((net, pad, box, cut))
+        poly.append((net, f"pad {pad.track}", box))
+        for g in pad.gates:
+            band, _, x0, x1, item = gates[g]
+            shared = overlap(x0, x1, box[0], box[2])
+            if shared < nm(draw.poly_width):
+                problems.append(f"pad at track {pad.track} overlaps gate {g} by {um(max(shared, 0)):.3f} um, "
+                                f"less than the poly width {draw.poly_width} um")
+                continue
+            left, right = max(x0, box[0]), min(x1, box[2])
+            neck = (left, item.y1, right, pad_y0) if band == "n" else (left, pad_y1, right, item.y0)
+            poly.append((net, f"{g} neck", neck))
+    for name_a, name_b, gap in clashes(poly, nm(draw.poly_space)):
+        problems.append(f"poly of {name_a} is {um(gap):.3f} um from {name_b}, less than {draw.poly_space} um")
+
+    # Keep the gate contacts off the diffusion
+    for net, pad, box, cut in pad_boxes:
+        for item in placed:
+            band = item.strip.band
+            diffusion = (item.x0, item.y0, item.x1, item.y1)
+            limit = draw.poly_licon_ndiff_space if band == "n" else draw.poly_licon_pdiff_space
+            if spacing(cut, diffusion) < nm(limit):
+                problems.append(f"gate contact at track {pad.track} is {um(spacing(cut, diffusion)):.3f} um from "
+                                f"{band} diffusion, less than {limit} um")
+            if spacing(box, diffusion) < nm(draw.poly_diff_space):
+                problems.append(f"pad at track {pad.track} is {um(spacing(box, diffusion)):.3f} um from "
+                                f"{band} diffusion, less than {draw.poly_diff_space} um")
+    split_columns = _split_columns(gates, pad_of)
+
+    # Build the li1 from contact straps, pad straps, pin bars and channel crossings
+    li1 = []
+    reach = nm(draw.li1_licon_end) - nm(draw.diff_licon_side)
+    for band in BANDS:
+        for net, centre, item in contacts[band]:
+            y0 = 0 if net == RAILS["n"] and band == "n" else item.y0 - reach
+            y1 = height if net == RAILS["p"] and band == "p" else item.y1 + reach
+            li1.append((net, f"{band} contact {net}", (centre - licon // 2, y0, centre + licon // 2, y1)))
+    strap_y0, strap_y1 = cut_y0 - nm(draw.li1_licon_end), cut_y0 + licon + nm(draw.li1_licon_end)
+    for net, pad, box, cut in pad_boxes:
+        li1.append((net, f"pad {pad.track}", (cut[0], strap_y0, cut[2], strap_y1)))
+    half_bar = nm(rules.pins.min_width) // 2
+    bars = {}
+    for pin, (_, track) in diagram.pins.items():
+        if not 0 <= track < diagram.sites:
+            problems.append(f"pin {pin} lies on track {track}, outside the cell")
+        x = track_x(rules, track)
+        bars[pin] = (x - half_bar, nm(rules.pins.bottom), x + half_bar, nm(rules.pins.top))
+        li1.append((pin, f"pin {pin}", bars[pin]))
+    for net, track in diagram.crossings.items():
+        if not 0 <= track < diagram.sites:
+            problems.append(f"crossing {net} lies on track {track}, outside the cell")
+        x = track_x(rules, track)
+        li1.append((net, f"crossing {net}",
+                    (x - half_bar, nm(bands.ndiff_top), x + half_bar, nm(bands.pdiff_bottom))))
+    for name_a, name_b, gap in clashes(li1, nm(draw.li1_space)):
+        problems.append(f"li1 of {name_a} is {um(gap):.3f} um from {name_b}, less than {draw.li1_space} um")
+
+    # Join every pin to its own net
+    used = {}
+    for pin, (direction, track) in diagram.pins.items():
+        if track in used:
+            problems.append(f"pins {used[track]} and {pin} share track {track}")
+        used[track] = pin
+        if direction == "input":
+            if pin not in gate_nets:
+                problems.append(f"input {pin} drives no gate")
+            elif not any(net == pin and pad.track == track for net, pad, _, _ in pad_boxes):
+                problems.append(f"input {pin} on track {track} has no pad of its own under it")
+            continue
+        bands_with = [band for band in BANDS if pin in contact_nets[band]]
+        if not bands_with:
+            problems.append(f"output {pin} is no drain")
+        for band in bands_with:
+            if not any(net == pin and overlap(centre - licon // 2, centre + licon // 2, bars[pin][0], bars[pin][2]) > 0
+                       for net, centre, _ in contacts[band]):
+                problems.append(f"output {pin} on track {track} passes over no {pin} contact in the {band} band")
+
+    # Cross the channel once for every other net contacted in both bands
+    for net in sorted(contact_nets["n"] & contact_nets["p"]):
+        if net in RAILS.values() or diagram.pins.get(net, ("",))[0] == "output":
+            continue
+        if net not in diagram.crossings:
+            problems.append(f"{net} is contacted in both bands but has no channel crossing")
+    for net in diagram.crossings:
+        if net in RAILS.values() or net not in contact_nets["n"] or net not in contact_nets["p"]:
+            problems.append(f"crossing {net} joins no contacts in both bands")
+
+    # Keep every internal net on one side of each pin bar, so that li1 alone can wire it
+    places = {}
+    for band in BANDS:
+        for net, centre, _ in contacts[band]:
+            places.setdefault(net, []).append(centre)
+    for net, pad, box, _ in pad_boxes:
+        places.setdefault(net, []).append((box[0] + box[2]) // 2)
+    for net, track in diagram.crossings.items():
+        places.setdefault(net, []).append(track_x(rules, track))
+    for net, xs in sorted(places.items()):
+        if net in RAILS.values():
+            continue
+        cutting = [pin for pin, box in bars.items() if pin != net and min(xs) < (box[0] + box[2]) // 2 < max(xs)]
+        if cutting:
+            problems.append(f"pin {', '.join(cutting)} cuts the li1 of {net} in two")
+
+    # Find the tracks left for pins
+    tracks = []
+    for index in range(diagram.sites):
+        x = track_x(rules, index)
+        bar = (x - half_bar, nm(rules.pins.bottom), x + half_bar, nm(rules.pins.top))
+        blocked = sorted({net for net, _, box in li1 if spacing(bar, box) < nm(draw.li1_space)})
+        crossing = [net for net, track in diagram.crossings.items() if track == index]
+        use = f"pin {used[index]}" if index in used else (f"crossing {crossing[0]}" if crossing else None)
+        tracks.append({"index": index, "x": um(x), "use": use, "blocked": blocked})
+
+    return Result(diagram, width, available, band_sums, placed, transistors, split_columns, tracks, problems)
+
+
+def check(diagram, rules=None):
+    """The measurement of a diagram that fits; a diagram that does not is refused."""
+    result = measure(diagram, rules)
+    if result.problems:
+        raise StickError(f"{diagram.name} does not fit: " + "; ".join(result.problems))
+    return result
+
+
+# Text figure
+
+def _put(row, centre, text):
+    """Write text centred on a column, moved right past anything already written."""
+    start = max(0, centre - len(text) // 2)
+    while any(ch != " " for ch in row[start:start + len(text) + 1]) and start < len(row):
+        start += 1
+    for offset, ch in enumerate(text):
+        if start + offset < len(row):
+            row[start + offset] = ch
+
+
+def figure(result, rules=None, scale=0.08):
+    """A stick diagram as lines of text, VPWR at the top, one character per scale um."""
+    rules = rules or table.load()
+    step = nm(scale)
+    columns = -(-max([result.cell_width] + [item.x1 for item in result.placed]) // step)
+
+    def column(x):
+        return int(x // step)
+
+    def blank():
+        return [" "] * columns
+
+    rows = []
+
+    # Draw the strips of one band with their devices and contact nets
+    def band_rows(band):
+        strip_row, devices, nets = blank(), blank(), blank()
+        for item in (p for p in result.placed if p.strip.band == band):
+            for index, (element, x0, x1) in enumerate(item.spans):
+                first, end = column(x0 + step // 2), column(x1 - step // 2)
+                if isinstance(element, Gate):
+                    cells = end - first + 1
+                    label = element.net[:max(cells - 2, 1)]
+                    text = "|" + label.center(cells - 2)[:cells - 2] + "|" if cells >= 3 else label[:cells]
+                    for offset, ch in enumerate(text[:columns - first]):
+                        strip_row[first + offset] = ch
+                    _put(devices, (first + end + 1) // 2, element.device)
+                else:
+                    for cell in range(first, min(end + 1, columns)):
+                        strip_row[cell] = "#" if isinstance(element, Contact) else "-"
+                    if isinstance(element, Contact):
+                        _put(nets, column(contact_centre(rules, item.spans, index)), element.net)
+        return strip_row, devices, nets
+
+    # Mark the tracks, pads, pins and crossings
+    def track_row(entries):
+        row = blank()
+        for track, text in entries:
+            _put(row, column(track_x(rules, track)), text)
+        return row
+
+    diagram = result.diagram
+    gate_net = {t["device"]: t["gate"] for t in result.transistors}
+    p_strips, p_devices, p_nets = band_rows("p")
+    n_strips, n_devices, n_nets = band_rows("n")
+    rows.append(("track", track_row((k, str(k)) for k in range(diagram.sites))))
+    rows.append(("VPWR", ["="] * columns))
+    rows.append(("", p_devices))
+    rows.append(("p", p_strips))
+    rows.append(("", p_nets))
+    rows.append(("pads", track_row((pad.track, gate_net.get(pad.gates[0], "?")) for pad in diagram.pads)))
+    rows.append(("cross", track_row((track, net) for net, track in diagram.crossings.items())))
+    rows.append(("pins", track_row((track, pin) for pin, (_, track) in diagram.pins.items())))
+    rows.append(("", n_nets))
+    rows.append(("n", n_strips))
+    rows.append(("", n_devices))
+    rows.append(("VGND", ["="] * columns))
+    return [f"{label:<6}{''.join(cells).rstrip()}" for label, cells in rows]
+
+
+# Diagrams
+# The strip positions put every gate contact pad on an li1 track inside its gate. The p strips of the
+# latch cores sit 0.25 um off their n strips, so the two pads of each split column land on neighbouring
+# tracks.
+
+DLXTP_1 = {
+    "name": "ecrow__dlxtp_1",
+    "sites": 17,
+    "about": "Static latch, transparent while GATE is high. An inverter makes GN from GATE. "
+             "D enters through a clocked inverter onto the storage node M, an inverter drives MB from M, "
+             "and a clocked inverter feeds MB back onto M while GATE is low. "
+             "A separate inverter drives Q from M, so Q follows D.",
+    "strips": [
+        {"band": "n", "w": 0.42, "at": 0.43,
+         "sticks": "[VGND] MN2:D (n1) MN3:GATE [M] MN5:MB (n2) MN4:GN [VGND] MN1:GATE [GN]"},
+        {"band": "p", "w": 0.64, "at": 0.68,
+         "sticks": "[VPWR] MP2:D (p1) MP3:GN [M] MP5:MB (p2) MP4:GATE [VPWR] MP1:GATE [GN]"},
+        {"band": "n", "w": 0.75, "at": 5.09, "sticks": "[MB] MN6:M [VGND] MN7:M [Q]"},
+        {"band": "p", "w": 1.1, "at": 5.09, "sticks": "[MB] MP6:M [VPWR] MP7:M [Q]"},
+    ],
+    "pads": [
+        {"gates": "MN2 MP2", "track": 2},
+        {"gates": "MN3", "track": 3},
+        {"gates": "MP3", "track": 4},
+        {"gates": "MN5 MP5", "track": 5},
+        {"gates": "MN4", "track": 6},
+        {"gates": "MP4", "track": 7},
+        {"gates": "MN1 MP1", "track": 8},
+        {"gates": "MN6 MP6", "track": 11},
+        {"gates": "MN7 MP7", "track": 13},
+    ],
+    "pins": {
+        "D": {"direction": "input", "track": 2},
+        "GATE": {"direction": "input", "track": 3},
+        "Q": {"direction": "output", "track": 14},
+    },
+    "crossings": {"GN": 4, "MB": 5, "M": 9},
+}
+
+DLCLKP_1 = {
+    "name": "ecrow__dlclkp_1",
+    "sites": 21,
+    "about": "Clock gate for the rising edge. A latch that is transparent while CLK is low holds the enable EN "
+             "from GATE, with a clocked inverter at its input and another in its feedback, and an inverter makes "
+             "CLKN from CLK. The AND of CLK and EN is a NAND that drives GN and an inverter that drives GCLK "
+             "from GN, so GCLK is CLK while the latched enable is high.",
+    "strips": [
+        {"band": "n", "w": 0.42, "at": 0.68,
+         "sticks": "[VGND] MN2:GATE (n1) MN3:CLKN [M] MN5:EN (n2) MN4:CLK [VGND] MN6:M [EN]"},
+        {"band": "p", "w": 0.64, "at": 0.43,
+         "sticks": "[VPWR] MP2:GATE (p1) MP3:CLK [M] MP5:EN (p2) MP4:CLKN [VPWR] MP6:M [EN]"},
+        {"band": "n", "w": 0.42, "at": 5.03, "sticks": "[CLKN] MN1:CLK [VGND]"},
+        {"band": "p", "w": 0.64, "at": 5.03, "sticks": "[CLKN] MP1:CLK [VPWR]"},
+        {"band": "n", "w": 0.75, "at": 6.44, "sticks": "[GN] MN9:EN (n3) MN8:CLK [VGND] MN10:GN [GCLK]"},
+        {"band": "p", "w": 1.1, "at": 6.40, "sticks": "[VPWR] MP9:EN [GN] MP8:CLK [VPWR] MP10:GN [GCLK]"},
+    ],
+    "pads": [
+        {"gates": "MN2 MP2", "track": 2},
+        {"gates": "MP3", "track": 3},
+        {"gates": "MN3", "track": 4},
+        {"gates": "MN5 MP5", "track": 5},
+        {"gates": "MP4", "track": 6},
+        {"gates": "MN4", "track": 7},
+        {"gates": "MN6 MP6", "track": 8},
+        {"gates": "MN1 MP1", "track": 11},
+        {"gates": "MN9 MP9", "track": 14},
+        {"gates": "MN8 MP8", "track": 16},
+        {"gates": "MN10 MP10", "track": 17},
+    ],
+    "pins": {
+        "GATE": {"direction": "input", "track": 2},
+        "CLK": {"direction": "input", "track": 3},
+        "GCLK": {"direction": "output", "track": 18},
+    },
+    "crossings": {"CLKN": 4, "EN": 5, "M": 8, "GN": 17},
+}
+
+DIAGRAMS = [DLXTP_1, DLCLKP_1]
+
+
+def diagrams():
+    """The stick diagrams of the library, read from their data."""
+    return [from_table(entry) for entry in DIAGRAMS]

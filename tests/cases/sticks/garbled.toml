@@ -1,0 +1,5 @@
+# A diagram cut off inside a table header
+name = "case_garbled"
+sites = 3
+[[strips]
+band = "n"

@@ -1,0 +1,300 @@
+"""Stick diagram tests."""
+
+import copy
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ecrow import rules as table
+from ecrow import sticks
+from ecrow.sticks import StickError
+
+CASES = Path(__file__).parent / "cases" / "sticks"
+LIMITS = Path(__file__).parents[1] / "signoff" / "ecrow.limits.toml"
+RULES = table.load()
+
+
+def case(name):
+    return tomllib.loads((CASES / f"{name}.toml").read_text())
+
+
+def problems_of(entry, rules=None):
+    return sticks.measure(sticks.from_table(entry), rules).problems
+
+
+def edit_strips(entry, band=None, **values):
+    entry = copy.deepcopy(entry)
+    for strip in entry["strips"]:
+        if band is None or strip["band"] == band:
+            strip.update(values)
+    return entry
+
+
+# Library diagrams
+
+@pytest.mark.parametrize("entry", sticks.DIAGRAMS, ids=lambda entry: entry["name"])
+def test_library_diagram_fits(entry):
+    result = sticks.check(sticks.from_table(entry))
+    print(f"{entry['name']}: n {result.band_sums['n']} nm, p {result.band_sums['p']} nm of {result.available} nm")
+    assert result.need <= result.available
+    assert len(result.split_columns) == 2
+
+
+@pytest.mark.parametrize("entry", sticks.DIAGRAMS, ids=lambda entry: entry["name"])
+def test_library_diagram_uses_the_locked_area(entry):
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    limit, = [spec["max"] for spec in specs if spec["figure"] == f"{entry['name']}.area_um2"]
+    site_area = RULES.site.width * RULES.site.height
+    print(f"{entry['name']}: {entry['sites']} sites against {limit} um2")
+    assert entry["sites"] * site_area <= limit + 1e-6
+    assert (entry["sites"] + 1) * site_area > limit + 1e-6
+
+
+def test_latch_strip_widths():
+    result = sticks.check(sticks.from_table(sticks.DLXTP_1))
+    widths = [item.width for item in result.placed]
+    assert widths == [4050, 1850, 4050, 1850]
+    assert result.band_sums == {"n": 6200, "p": 6200}
+
+
+# Switch-level run of the transistor lists, to hold each diagram to its function
+
+def settle(transistors, inputs, state):
+    values = dict(state, **inputs, VGND=0, VPWR=1)
+    for _ in range(len(transistors) + 2):
+        parent = {}
+
+        def root(node):
+            parent.setdefault(node, node)
+            while parent[node] != node:
+                node = parent[node]
+            return node
+
+        for device in transistors:
+            gate = values.get(device["gate"])
+            if gate == (1 if device["band"] == "n" else 0):
+                parent[root(device["source"])] = root(device["drain"])
+        groups = {}
+        for device in transistors:
+            for node in (device["source"], device["drain"]):
+                groups.setdefault(root(node), set()).add(node)
+        update = dict(values)
+        for nodes in groups.values():
+            driven = {values[node] for node in nodes if node in inputs or node in ("VGND", "VPWR")}
+            kept = {values.get(node) for node in nodes if node not in inputs and node not in ("VGND", "VPWR")}
+            level = driven.pop() if len(driven) == 1 else ("X" if driven or len(kept) != 1 else kept.pop())
+            for node in nodes:
+                if node not in inputs and node not in ("VGND", "VPWR"):
+                    update[node] = level
+        if update == values:
+            return values
+        values = update
+    raise AssertionError("the switch-level run does not settle")
+
+
+def test_switch_level_fight_gives_x():
+    shorted = [{"band": "n", "gate": "A", "source": "VGND", "drain": "Y"},
+               {"band": "p", "gate": "B", "source": "VPWR", "drain": "Y"}]
+    assert settle(shorted, {"A": 1, "B": 0}, {})["Y"] == "X"
+    assert settle(shorted, {"A": 1, "B": 1}, {})["Y"] == 0
+
+
+# Change one input per step, because a zero-delay run races when data and clock move together
+def test_latch_follows_d_while_gate_is_high():
+    transistors = sticks.measure(sticks.from_table(sticks.DLXTP_1)).transistors
+    state, held = {}, None
+    for gate, data in [(1, 0), (1, 1), (0, 1), (0, 0), (1, 0), (0, 0), (0, 1), (1, 1), (0, 1), (0, 0)]:
+        state = settle(transistors, {"GATE": gate, "D": data}, state)
+        held = data if gate else held
+        print(f"GATE {gate} D {data}: Q {state['Q']}")
+        assert state["Q"] == held
+
+
+def test_clock_gate_passes_clk_while_enable_is_latched():
+    transistors = sticks.measure(sticks.from_table(sticks.DLCLKP_1)).transistors
+    state, enable = {}, None
+    for clk, gate in [(0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (1, 1), (0, 1), (1, 1), (1, 0), (0, 0)]:
+        state = settle(transistors, {"CLK": clk, "GATE": gate}, state)
+        enable = gate if clk == 0 else enable
+        print(f"CLK {clk} GATE {gate}: GCLK {state['GCLK']}")
+        assert state["GCLK"] == clk & enable
+
+
+# Width limits
+
+def test_inverter_case_fits():
+    result = sticks.check(sticks.read(CASES / "inverter.toml"))
+    assert result.need == 1070 and result.available == 1140
+
+
+def test_one_contacted_column_too_wide_is_refused():
+    narrow = sticks.measure(sticks.read(CASES / "inverter.toml"))
+    wide = sticks.read(CASES / "inverter_one_column_over.toml")
+    column = sticks.element_widths(RULES, RULES.devices.l_min)
+    assert sticks.measure(wide).need - narrow.need == column["contact"] + column["gate"]
+    with pytest.raises(StickError, match=r"n band needs 1\.850 um, more than the 1\.140 um"):
+        sticks.check(wide)
+
+
+def test_band_sum_at_the_limit_fits_and_just_past_is_refused():
+    assert problems_of(edit_strips(case("inverter"), l=0.57)) == []
+    problems = problems_of(edit_strips(case("inverter"), l=0.575))
+    assert any(p.startswith("n band needs 1.145 um") for p in problems)
+
+
+def test_real_latch_refused_one_column_over():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["sites"] = 14
+    assert not any("band needs" in p for p in problems_of(entry))
+    entry["strips"][0]["sticks"] += " MN8:D [VGND]"
+    assert any(p.startswith("n band needs 6.980 um") for p in problems_of(entry))
+
+
+@pytest.mark.parametrize("wider", ["n", "p"])
+def test_band_sum_takes_the_wider_band(wider):
+    narrower = "p" if wider == "n" else "n"
+    result = sticks.measure(sticks.read(CASES / f"band_{wider}_wider.toml"))
+    print(f"{wider} wider: {result.band_sums}")
+    assert result.band_sums == {wider: 1780, narrower: 1070}
+    assert result.need == 1780
+    assert any(p.startswith(f"{wider} band needs") for p in result.problems)
+    assert not any(p.startswith(f"{narrower} band needs") for p in result.problems)
+
+
+# Device and placement limits
+
+@pytest.mark.parametrize("band, good, bad, message", [
+    ("n", 0.42, 0.415, "below the least width"),
+    ("n", 1.07, 1.075, "taller than the n band"),
+    ("p", 1.375, 1.38, "taller than the p band"),
+])
+def test_width_limits(band, good, bad, message):
+    assert problems_of(edit_strips(case("inverter"), band, w=good)) == []
+    assert any(message in p for p in problems_of(edit_strips(case("inverter"), band, w=bad)))
+
+
+def test_length_limit():
+    assert problems_of(edit_strips(case("inverter"), l=0.5)) == []
+    assert any("below the least length" in p for p in problems_of(edit_strips(case("inverter"), l=0.495)))
+
+
+def test_edge_clearance():
+    assert problems_of(edit_strips(case("inverter"), at=0.15)) == []
+    assert any("left of 0.150 um" in p for p in problems_of(edit_strips(case("inverter"), at=0.145)))
+
+
+def test_pin_keeps_li1_spacing_to_contacts():
+    entry = case("inverter")
+    entry["sites"] = 4
+    assert problems_of(edit_strips(entry, at=0.235)) == []
+    problems = problems_of(edit_strips(entry, at=0.24))
+    assert "li1 of n contact VGND is 0.165 um from pin A, less than 0.17 um" in problems
+
+
+def test_pad_overlaps_its_gate_by_the_poly_width():
+    entry = case("inverter")
+    entry["sites"] = 4
+    assert not any("overlaps gate" in p for p in problems_of(edit_strips(entry, at=0.42)))
+    assert any("overlaps gate MN1 by 0.145 um" in p for p in problems_of(edit_strips(entry, at=0.425)))
+
+
+def test_pads_keep_poly_spacing_to_end_caps():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["strips"][0]["w"] = 0.905
+    assert not any(p.startswith("poly") for p in problems_of(entry))
+    entry["strips"][0]["w"] = 0.91
+    assert any(p.startswith("poly of MN3 is 0.205 um") for p in problems_of(entry))
+
+
+def test_gate_contact_keeps_its_spacing_to_diffusion():
+    entry = edit_strips(case("inverter"), "n", w=1.07)
+    rules = copy.deepcopy(RULES)
+    rules.bands.gate_contact_bottom = 1.885
+    assert problems_of(entry, rules) == []
+    rules.bands.gate_contact_bottom = 1.88
+    assert "gate contact at track 1 is 0.185 um from n diffusion, less than 0.19 um" in problems_of(entry, rules)
+
+
+# Channel and pins
+
+def test_split_column_pads_on_neighbouring_tracks():
+    for entry in sticks.DIAGRAMS:
+        for column in sticks.check(sticks.from_table(entry)).split_columns:
+            print(f"{entry['name']}: {column['n']}/{column['p']} on {column['n_track']} and {column['p_track']}")
+            assert abs(column["n_track"] - column["p_track"]) == 1
+
+
+def test_aligned_split_column_is_refused():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["strips"][1]["at"] = entry["strips"][0]["at"]
+    with pytest.raises(StickError, match="overlaps gate"):
+        sticks.check(sticks.from_table(entry))
+
+
+def test_pin_that_cuts_a_net_is_refused():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    assert not any("cuts" in p for p in problems_of(entry))
+    entry["crossings"]["MB"] = 15
+    assert "pin Q cuts the li1 of MB in two" in problems_of(entry)
+
+
+def test_gate_without_pad_is_refused():
+    entry = case("inverter")
+    entry["pads"] = []
+    with pytest.raises(StickError, match=r"gate MN1 \(A\) has no pad"):
+        sticks.check(sticks.from_table(entry))
+
+
+# Reading
+
+def test_unknown_element_is_refused():
+    with pytest.raises(StickError, match=r"unknown element '\{Y\}'"):
+        sticks.read(CASES / "unknown_element.toml")
+    with pytest.raises(StickError, match="unknown element"):
+        sticks.parse_strip("[VGND] MN1:A [Y")
+
+
+def test_gate_without_net_is_refused():
+    with pytest.raises(StickError, match="gate MN1 .* has no net"):
+        sticks.read(CASES / "gate_without_net.toml")
+    with pytest.raises(StickError, match="gate MN1 .* has no net"):
+        sticks.parse_strip("[VGND] MN1 [Y]")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MN1:A [Y]", "must begin and end with a contact"),
+    ("[VGND] MN1:A", "must begin and end with a contact"),
+    ("[VGND] (n1) MN1:A [Y]", "no gate between them"),
+    ("[VGND] MN1:A MN2:B [Y]", "no node between them"),
+    ("[VGND]", "holds no gate"),
+    ("", "not a sequence of sticks"),
+])
+def test_strip_order_is_held(text, message):
+    with pytest.raises(StickError, match=message):
+        sticks.parse_strip(text)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled", "not a TOML diagram"),
+    ("missing_pads", "missing pads"),
+    ("absent", "cannot read the diagram"),
+])
+def test_bad_diagram_files_are_refused(name, message):
+    with pytest.raises(StickError, match=message):
+        sticks.read(CASES / f"{name}.toml")
+
+
+def test_garbled_values_are_refused():
+    entry = case("inverter")
+    entry["strips"][0]["w"] = "wide"
+    with pytest.raises(StickError, match="w must be a number"):
+        sticks.from_table(entry)
+    entry = case("inverter")
+    entry["pads"][0]["track"] = 1.5
+    with pytest.raises(StickError, match="track must be a whole number"):
+        sticks.from_table(entry)
+    entry = case("inverter")
+    entry["strips"][0]["band"] = "q"
+    with pytest.raises(StickError, match="neither n nor p"):
+        sticks.from_table(entry)
