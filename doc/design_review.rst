@@ -48,8 +48,8 @@ First review
    * - 7
      - With every gate on a 0.24 um grid, the contacted gate pitch of 0.78 um rounds up to 0.96 um. A conventional positive latch then needs 9.60 um against the 8.16 um (17 sites) of its area row, and ``ecrow__dlclkp_1`` needs 22 sites against 21.
      - serious
-     - The gate grid is dropped and only pins are held to tracks. Two diffusion rows of W = 0.42 um are allowed in each band. Stick diagrams of both latches at the widths of their area rows prove the template.
-     - The stick diagrams in ``doc/template.rst``. Not built yet: the spec rows ``dlxtp_1_area`` and ``dlclkp_1_area`` on drawn cells.
+     - The gate grid is dropped and only pins are held to tracks. Stick diagrams of both latches at the widths of their area rows prove the template. They need one diffusion row in each band: ``ecrow__dlxtp_1`` uses 6.2 um and ``ecrow__dlclkp_1`` 8.35 um of the room inside the side clearances (7.86 um and 9.78 um). Two rows of W = 0.42 um no longer fit the n band, which starts at 0.625 um to keep hvntm clear of the tap cell's p-tap, and are not needed.
+     - The stick diagrams in ``doc/template.rst`` and their fit tests (``tests/test_sticks.py``). Not built yet: the spec rows ``dlxtp_1_area`` and ``dlclkp_1_area`` on drawn cells.
    * - 8
      - A layout-source fault is planted in a copy of the project. If the build runs the package from the original tree, the copy rebuilds unpatched layout and the GATE and CLK swap passes LVS.
      - moderate
