@@ -12,7 +12,6 @@ from ecrow import cells, gds
 MAGIC_SAVE = """\
 gds read {gds}
 load {name}
-select top cell
 save {mag}
 quit -noprompt
 """

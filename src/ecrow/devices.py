@@ -27,15 +27,14 @@ class Shapes:
     def pin(self, name, layer, x0, y0, x1, y1):
         self.pins.setdefault(name, []).append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def moved(self, dx, dy, mirror_y=False):
-        """A copy shifted by (dx, dy), mirrored about y = 0 first if asked."""
+    def moved(self, dx, dy):
+        """A copy shifted by (dx, dy)."""
         out = Shapes()
-        flip = -1 if mirror_y else 1
         for layer, purpose, x0, y0, x1, y1 in self.rects:
-            out.add(layer, x0 + dx, flip * y0 + dy, x1 + dx, flip * y1 + dy, purpose)
+            out.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy, purpose)
         for name, boxes in self.pins.items():
             for layer, x0, y0, x1, y1 in boxes:
-                out.pin(name, layer, x0 + dx, flip * y0 + dy, x1 + dx, flip * y1 + dy)
+                out.pin(name, layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
         return out
 
     def extend(self, other):
@@ -44,8 +43,8 @@ class Shapes:
             self.pins.setdefault(name, []).extend(boxes)
         return self
 
-    def bbox(self, layers=None):
-        boxes = [r for r in self.rects if layers is None or r[0] in layers]
+    def bbox(self):
+        boxes = self.rects
         return (min(r[2] for r in boxes), min(r[3] for r in boxes), max(r[4] for r in boxes), max(r[5] for r in boxes))
 
 

@@ -27,10 +27,6 @@ GDS = {
     ("prBoundary", "drawing"): (235, 4),
 }
 
-# Layers that carry pins and their LEF names
-ROUTING = {"li1": "li1", "met1": "met1", "met2": "met2"}
-CUTS = {"mcon": "mcon", "via": "via"}
-
 
 def number(name, purpose="drawing"):
     """(layer, datatype) of a kit layer, or an error naming it."""
@@ -38,11 +34,3 @@ def number(name, purpose="drawing"):
         return GDS[(name, purpose)]
     except KeyError:
         raise KeyError(f"no GDS layer for {name} {purpose}") from None
-
-
-def name_of(layer, datatype):
-    """(name, purpose) of a GDS layer number, or None."""
-    for key, value in GDS.items():
-        if value == (layer, datatype):
-            return key
-    return None
