@@ -20,24 +20,24 @@ def layout():
     H = nm(rules.site.height)
     templates = devices.templates()
 
-    # Place the devices, sources on the left
-    left = nm(0.185)
-    gap = (bands.pdiff_bottom - bands.ndiff_top)
+    # Place the devices, centred, sources on the left
+    gap = bands.pdiff_bottom - bands.ndiff_top
     nfet = templates["nfet"].generate(name="MN", params={"w": NFET_W, "l": L, "gate_side": "top", "reach": gap})
-    nfet.xy = [left, nm(bands.ndiff_top - NFET_W)]
     pfet = templates["pfet"].generate(name="MP", params={"w": PFET_W, "l": L, "gate_side": "bottom", "reach": gap})
+    length = nfet.bbox[1][0] - nfet.bbox[0][0]
+    left = (SITES * nm(rules.site.width) - length) // 2
+    left -= left % 5
+    nfet.xy = [left, nm(bands.ndiff_top - NFET_W)]
     pfet.xy = [left, nm(bands.pdiff_bottom)]
-    n_shapes = devices.nfet_shapes(NFET_W, L, 1, "top", gap).moved(*nfet.xy)
-    p_shapes = devices.pfet_shapes(PFET_W, L, 1, "bottom", gap).moved(*pfet.xy)
 
     # Tie the sources to the rails
-    (_, sx0, sy0, sx1, sy1), = n_shapes.pins["S"]
+    (sx0, _), (sx1, sy1) = nfet.pins["S"].xy
     shapes.add("li1", sx0, 0, sx1, sy1)
-    (_, sx0, sy0, sx1, sy1), = p_shapes.pins["S"]
+    (sx0, sy0), (sx1, _) = pfet.pins["S"].xy
     shapes.add("li1", sx0, sy0, sx1, H)
 
     # Gate contact in the channel between the bands, under the A pin
-    (_, gx0, _, gx1, _), = n_shapes.pins["G"]
+    (gx0, _), (gx1, _) = nfet.pins["G"].xy
     centre = (gx0 + gx1) // 2
     licon = nm(draw.licon)
     bottom = nm(bands.gate_contact_bottom)
