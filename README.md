@@ -42,7 +42,7 @@ The Python packages are laygo2 0.6.9, PyYAML and matplotlib (laygo2 imports both
 
 Every cell has VPWR and VGND on met1 rails. Wells are tied only in `ecrow__tap_1`, so the other cells have no well pins and every row needs a tap cell at least every 28 um. A row is filled end to end with cells, taps and fill.
 
-The GDS is the sign-off view of a row cell. The .mag view is the layout as Magic reads it, for viewing and editing in Magic. When Magic writes it out again, it grows the implants, hvi and hvntm back around each device, in place of the full-width stripes that let cells abut, so a row built from the .mag views fails the hvi, hvntm and implant spacing rules (seen in a signoff run on the .mag views with `-D view=mag` on a trial configuration).
+The GDS is the sign-off view of a row cell. The .mag view is the layout as Magic reads it, for viewing and editing in Magic. When Magic writes it out again, it grows the implants, hvi and hvntm back around each device, in place of the full-width stripes that let cells abut, so a row built from the .mag views fails the hvi, hvntm and implant spacing rules. A signoff run that judged the .mag views in place of the GDS failed its abutment and drc checks on exactly these rules.
 
 LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW under CORE, and OpenROAD discards a whole LEF file that uses another token. The tie cell `ecrow__conb_1`, which drives both levels, will therefore be written as CLASS CORE.
 
