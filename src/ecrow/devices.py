@@ -53,9 +53,10 @@ def contact_count(length, end, size, space):
     return max(0, int((length - 2 * end + space) // (size + space)))
 
 
-def contact_row(length, end, size, space):
-    """Start offsets of a centred row of contacts."""
-    count = contact_count(length, end, size, space)
+def contact_row(length, end, size, space, count=None):
+    """Start offsets of a centred row of contacts, as many as fit unless a count is given."""
+    if count is None:
+        count = contact_count(length, end, size, space)
     used = count * size + (count - 1) * space
     first = (length - used) // 2
     first -= first % 5
@@ -130,13 +131,10 @@ def tap(kind, length, height=0.17, contacts=None):
         raise DeviceError(f"{kind}: a {length} um tap holds 1 to {fit} contacts, not {count}")
     shapes = Shapes()
     shapes.add("tap", 0, 0, L, H)
-    used = count * licon + (count - 1) * space
-    first = (L - used) // 2
-    first -= first % 5
-    for index in range(count):
-        x = first + index * (licon + space)
+    starts = contact_row(L, end, licon, space, count)
+    for x in starts:
         shapes.add("licon1", x, H - licon, x + licon, H)
-    strap = (first - nm(draw.li1_licon_end), H - licon, first + used + nm(draw.li1_licon_end), H)
+    strap = (starts[0] - nm(draw.li1_licon_end), H - licon, starts[-1] + licon + nm(draw.li1_licon_end), H)
     shapes.add("li1", *strap)
     shapes.pin("B", "li1", *strap)
     return shapes

@@ -46,17 +46,11 @@ def frame(sites, tap=False):
     return shapes
 
 
-def track_x(index):
-    """Centre of li1 track index of a cell, in nm."""
-    rules = table.load()
-    return nm(rules.tracks.li1.offset) + index * nm(rules.tracks.li1.pitch)
-
-
 def pin_bar(shapes, name, index, bottom=None, top=None):
     """A signal pin: an li1 bar on a track, drawn and marked as the pin."""
     rules = table.load()
     half = nm(rules.pins.min_width) // 2
-    x = track_x(index)
+    x = table.track_x(rules, index)
     low = nm(rules.pins.bottom if bottom is None else bottom)
     high = nm(rules.pins.top if top is None else top)
     shapes.add("li1", x - half, low, x + half, high)

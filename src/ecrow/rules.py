@@ -210,6 +210,11 @@ def sites(rules, width):
     return int(round(count))
 
 
+def track_x(rules, index):
+    """Centre of li1 track index of a cell, in nm."""
+    return nm(rules.tracks.li1.offset) + index * nm(rules.tracks.li1.pitch)
+
+
 def nm(value):
     """A length in um as a whole number of nanometres, the layout unit."""
     return int(round(value * 1000))

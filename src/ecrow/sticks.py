@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ecrow import rules as table
-from ecrow.rules import nm
+from ecrow.rules import nm, track_x
 
 RAILS = {"n": "VGND", "p": "VPWR"}
 BANDS = ("n", "p")
@@ -263,10 +263,6 @@ def overlap(a0, a1, b0, b1):
 
 def um(value):
     return value / 1000
-
-
-def track_x(rules, index):
-    return nm(rules.tracks.li1.offset) + index * nm(rules.tracks.li1.pitch)
 
 
 def clashes(objects, limit):
