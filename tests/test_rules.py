@@ -111,6 +111,15 @@ def widest_met1_wire(table):
     return 2 * (met1.offset + met1.pitch - table.rails.met1_width / 2 - met1.spacing)
 
 
+def n_contact_line(table):
+    """The lowest n-band contact whose li1 keeps the li1 spacing from the VGND rail."""
+    return table.rails.li1_width / 2 + table.draw.li1_space + table.draw.li1_licon_end
+
+
+def p_contact_line(table):
+    return table.site.height - table.rails.li1_width / 2 - table.draw.li1_space - table.draw.li1_licon_end
+
+
 # List each relation at its limit
 # Each entry: id, section, key, limit, step to the inside value, step to the value past it, words of the message.
 # The met1 wire widens on both sides of its track, so its steps are doubled.
@@ -139,9 +148,9 @@ RELATIONS = [
 
     ("nwell_on_ndiff", "wells", "nwell_bottom", lambda r: r.bands.ndiff_top, G, 0, "out of order"),
     ("nwell_on_pdiff", "wells", "nwell_bottom", lambda r: r.bands.pdiff_bottom, -G, 0, "out of order"),
-    ("pdiff_on_edge", "bands", "pdiff_top", lambda r: r.site.height, -G, 0, "out of order"),
+    ("pdiff_cap_on_edge", "bands", "pdiff_top", lambda r: r.site.height - r.draw.poly_endcap - r.draw.poly_space / 2, 0, G, "across VPWR"),
     ("n_band_narrow", "bands", "ndiff_top", lambda r: r.bands.ndiff_bottom + r.devices.w_min, 0, -G, "narrower than the least device width"),
-    ("p_band_narrow", "bands", "pdiff_top", lambda r: r.bands.pdiff_bottom + r.devices.w_min, 0, -G, "narrower than the least device width"),
+    ("p_band_narrow", "bands", "pdiff_bottom", lambda r: r.bands.pdiff_top - r.devices.w_min, 0, G, "narrower than the least device width"),
     ("w_min_over_n_band", "devices", "w_min", lambda r: r.bands.ndiff_top - r.bands.ndiff_bottom, 0, G, "narrower than the least device width"),
     ("hvntm_bottom_on_ndiff", "marker", "hvntm_bottom", lambda r: r.bands.ndiff_bottom, -G, 0, "hvntm does not cover"),
     ("hvntm_top_on_ndiff", "marker", "hvntm_top", lambda r: r.bands.ndiff_top, G, 0, "hvntm does not cover"),
@@ -153,6 +162,17 @@ RELATIONS = [
     ("tap_pitch_under", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, 0, -G, "does not keep every diffusion"),
     ("tap_distance_over", "taps", "max_distance", lambda r: r.taps.max_pitch / 2, 0, G, "does not keep every diffusion"),
     ("ptap_in_hvntm", "taps", "ptap_top", lambda r: r.marker.hvntm_bottom, -G, 0, "p-tap band reaches into hvntm"),
+    ("tap_nsdm_on_ntap", "implants", "nsdm_top_tap", lambda r: r.taps.ntap_top, G, 0, "tap cell's nsdm"),
+    ("tap_nsdm_on_edge", "implants", "nsdm_top_tap", lambda r: r.site.height, -G, 0, "tap cell's nsdm"),
+    ("pdiff_under_ntap", "bands", "pdiff_top", lambda r: r.taps.ntap_top, 0, -G, "n-tap reaches above"),
+
+    ("n_contact_on_rail", "bands", "contact_n_bottom", n_contact_line, 0, -G, "of the VGND rail"),
+    ("p_contact_on_rail", "bands", "contact_p_top", p_contact_line, 0, G, "of the VPWR rail"),
+    ("rail_li1_wide", "rails", "li1_width", lambda r: 2 * (r.bands.contact_n_bottom - r.draw.li1_licon_end - r.draw.li1_space), 0, 2 * G, "of the VGND rail"),
+    ("li1_space_wide", "draw", "li1_space", lambda r: r.bands.contact_n_bottom - r.draw.li1_licon_end - r.rails.li1_width / 2, 0, G, "of the VGND rail"),
+    ("n_contact_over_band", "bands", "contact_n_bottom", lambda r: r.bands.ndiff_top - r.draw.diff_licon_side - r.draw.licon, 0, G, "no contact fits in the n band"),
+    ("p_contact_under_band", "bands", "contact_p_top", lambda r: r.bands.pdiff_bottom + r.draw.diff_licon_side + r.draw.licon, 0, -G, "no contact fits in the p band"),
+    ("p_cap_across_vpwr", "draw", "poly_space", lambda r: 2 * (r.site.height - r.bands.pdiff_top - r.draw.poly_endcap), 0, 2 * G, "across VPWR"),
 ]
 
 
@@ -231,6 +251,20 @@ def test_band_upside_down_fails(tmp_path, band):
     text = edit("bands", f"{band}_bottom", number(high))
     text = edit("bands", f"{band}_top", number(low), text)
     refused(tmp_path, text, "out of order")
+
+
+# Lower the p band so that only the n-band end cap meets its limit
+@pytest.mark.parametrize("step, fails", [(0, False), (G, True)])
+def test_n_cap_across_vgnd(tmp_path, step, fails):
+    text = edit("bands", "pdiff_top", "3.44")
+    text = edit("taps", "ntap_top", "3.44", text)
+    cap = BASE.bands.ndiff_bottom - BASE.draw.poly_space / 2 + step
+    text = edit("draw", "poly_endcap", number(cap), text)
+    print(f"poly_endcap = {number(cap)} with the p band ending at 3.44 um")
+    if fails:
+        refused(tmp_path, text, "across VGND")
+    else:
+        read_text(tmp_path, text)
 
 
 # Move every length 0.001 um off the grid

@@ -83,9 +83,10 @@ def template_rows(rules):
         ("hvi", "the whole cell"),
         ("hvntm", f"y = {n(marker.hvntm_bottom)} to {n(marker.hvntm_top)} um, full width, in every cell"),
         ("nsdm", f"y = {n(implants.nsdm_bottom)} to {n(wells.nwell_bottom)} um, and "
-                 f"{n(implants.psdm_top_tap)} um to the top edge in the tap cell"),
-        ("psdm", f"y = {n(wells.nwell_bottom)} um to the top edge, and {n(implants.psdm_bottom_tap)} to "
-                 f"{n(implants.psdm_top_tap)} um in the tap cell"),
+                 f"{n(implants.psdm_top_tap)} to {n(implants.nsdm_top_tap)} um in the tap cell"),
+        ("psdm", f"y = {n(wells.nwell_bottom)} um to the top edge, and in the tap cell "
+                 f"{n(implants.psdm_bottom_tap)} to {n(implants.psdm_top_tap)} um and "
+                 f"{n(implants.nsdm_top_tap)} um to the top edge"),
     ]
 
     # Add the diffusion bands and gate contacts
@@ -97,6 +98,8 @@ def template_rows(rules):
         ("Gate contact row", f"licon at y = {n(bands.gate_contact_bottom)} to "
                              f"{n(round(bands.gate_contact_bottom + rules.draw.licon, 3))} um, the only poly contacts"),
         ("Side clearance", f"diffusion {n(bands.edge_clearance)} um from the side edges"),
+        ("Contact lines", f"contacts of a net other than the rail's at or above {n(bands.contact_n_bottom)} um "
+                          f"in the n band and at or below {n(bands.contact_p_top)} um in the p band"),
     ]
 
     # Add the taps, devices and simulation steps
@@ -209,6 +212,7 @@ def template_page(rules=None):
     lines += grid(["Item", "Value"], template_rows(rules))
 
     # Explain the tap cell
+    taps, implants, bands = rules.taps, rules.implants, rules.bands
     lines += heading("Tap cell", "-")
     lines += [
         "Logic cells hold no taps. The tap cell ecrow__tap_1 is two sites wide and holds a p-tap along the VGND "
@@ -229,6 +233,16 @@ def template_page(rules=None):
         "outside its outline. It reaches the height at which nsdm begins in every logic cell, so a tap "
         "cell in the flipped row below never overlaps the nsdm of a logic cell above it, and each half is the "
         "0.38 um minimum implant width on its own.",
+        "",
+        f"Along VPWR the tap cell keeps psdm, as every other cell does. Its n-tap ends at {n(taps.ntap_top)} um "
+        f"and its nsdm at {n(implants.nsdm_top_tap)} um, so the psdm above is the 0.38 um minimum implant width. "
+        "An nsdm that reached the VPWR edge would meet the nsdm of a tap cell placed diagonally in the flipped row "
+        "above at a single corner, with psdm in the other two quarters, and the kit's KLayout deck flags such a "
+        "corner as an implant width and spacing fault.",
+        "",
+        f"Contacts of a net other than the rail's stay at or above {n(bands.contact_n_bottom)} um in the n band "
+        f"and at or below {n(bands.contact_p_top)} um in the p band, so that their li1 keeps the li1 spacing from "
+        "the rail li1. A p device that fills the p band still takes its rail contacts up to the top of the band.",
         "",
     ]
 

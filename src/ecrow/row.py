@@ -24,9 +24,13 @@ def frame(sites, tap=False):
     shapes.add("hvntm", 0, nm(rules.marker.hvntm_bottom), W, nm(rules.marker.hvntm_top))
 
     # Implants, swapped around the taps of a tap cell
+    # The tap cell ends its nsdm below VPWR and keeps psdm along that edge, as every other cell does, so that
+    # a tap offset diagonally across VPWR never meets another cell's implants only at a corner.
     if tap:
-        shapes.add("psdm", 0, nm(rules.implants.psdm_bottom_tap), W, nm(rules.implants.psdm_top_tap))
-        shapes.add("nsdm", 0, nm(rules.implants.psdm_top_tap), W, H)
+        implants = rules.implants
+        shapes.add("psdm", 0, nm(implants.psdm_bottom_tap), W, nm(implants.psdm_top_tap))
+        shapes.add("nsdm", 0, nm(implants.psdm_top_tap), W, nm(implants.nsdm_top_tap))
+        shapes.add("psdm", 0, nm(implants.nsdm_top_tap), W, H)
     else:
         shapes.add("nsdm", 0, nm(rules.implants.nsdm_bottom), W, nwell)
         shapes.add("psdm", 0, nwell, W, H)

@@ -21,8 +21,9 @@ SCHEMA = {
     "pins": ["layer", "min_width", "min_pitch", "access_min", "bottom", "top"],
     "wells": ["nwell_bottom"],
     "marker": ["hvntm_bottom", "hvntm_top"],
-    "implants": ["nsdm_bottom", "psdm_top_tap", "psdm_bottom_tap"],
-    "bands": ["ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top", "gate_contact_bottom", "edge_clearance"],
+    "implants": ["nsdm_bottom", "psdm_top_tap", "psdm_bottom_tap", "nsdm_top_tap"],
+    "bands": ["ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top", "gate_contact_bottom", "edge_clearance",
+              "contact_n_bottom", "contact_p_top"],
     "taps": ["max_distance", "max_pitch", "ptap_bottom", "ptap_top", "ptap_inset", "ntap_bottom", "ntap_top", "ntap_side"],
     "devices": ["nfet", "pfet", "l_min", "w_min"],
     "draw": ["licon", "licon_space", "licon_gate_space", "diff_licon_end", "diff_licon_side", "tap_licon_end",
@@ -173,12 +174,33 @@ def relations(rules):
     if bands.ndiff_top - bands.ndiff_bottom + EPS < rules.devices.w_min or bands.pdiff_top - bands.pdiff_bottom + EPS < rules.devices.w_min:
         problems.append("a band is narrower than the least device width")
 
+    # Contacts and end caps beside the rails
+    draw, rail_li1 = rules.draw, rules.rails.li1_width / 2
+    if bands.contact_n_bottom - draw.li1_licon_end - draw.li1_space < rail_li1 - EPS:
+        problems.append(f"an n-band contact at {bands.contact_n_bottom} um brings its li1 within the li1 spacing "
+                        "of the VGND rail")
+    if site.height - rail_li1 - (bands.contact_p_top + draw.li1_licon_end) < draw.li1_space - EPS:
+        problems.append(f"a p-band contact up to {bands.contact_p_top} um brings its li1 within the li1 spacing "
+                        "of the VPWR rail")
+    if bands.contact_n_bottom + draw.licon > bands.ndiff_top - draw.diff_licon_side + EPS:
+        problems.append("no contact fits in the n band above its contact line")
+    if bands.contact_p_top - draw.licon < bands.pdiff_bottom + draw.diff_licon_side - EPS:
+        problems.append("no contact fits in the p band below its contact line")
+    if bands.ndiff_bottom - draw.poly_endcap < draw.poly_space / 2 - EPS:
+        problems.append("an n-band end cap comes within the poly spacing of the flipped row's across VGND")
+    if site.height - bands.pdiff_top - draw.poly_endcap < draw.poly_space / 2 - EPS:
+        problems.append("a p-band end cap comes within the poly spacing of the flipped row's across VPWR")
+
     # Taps
     taps = rules.taps
     if abs(taps.max_pitch - 2 * taps.max_distance) > EPS:
         problems.append(f"a tap every {taps.max_pitch} um does not keep every diffusion within {taps.max_distance} um")
     if not ascending(taps.ptap_top, rules.marker.hvntm_bottom):
         problems.append("the p-tap band reaches into hvntm")
+    if not ascending(taps.ntap_top, rules.implants.nsdm_top_tap, site.height):
+        problems.append("the tap cell's nsdm does not cover its n-tap below the psdm along VPWR")
+    if taps.ntap_top > bands.pdiff_top + EPS:
+        problems.append("the n-tap reaches above the p diffusion band")
 
     # Devices
     if rules.devices.l_min <= 0 or rules.devices.w_min <= 0:
