@@ -31,6 +31,13 @@ def edit_strips(entry, band=None, **values):
     return entry
 
 
+def edit_rules(**values):
+    rules = copy.deepcopy(RULES)
+    for key, value in values.items():
+        setattr(rules.bands, key, value)
+    return rules
+
+
 # Library diagrams
 
 @pytest.mark.parametrize("entry", sticks.DIAGRAMS, ids=lambda entry: entry["name"])
@@ -214,6 +221,54 @@ def test_gate_contact_keeps_its_spacing_to_diffusion():
     assert problems_of(entry, rules) == []
     rules.bands.gate_contact_bottom = 1.88
     assert "gate contact at track 1 is 0.185 um from n diffusion, less than 0.19 um" in problems_of(entry, rules)
+
+
+# Rail edges
+
+# Lower the n band and widen its strip, so that the contact line and not the diffusion sets the lowest Y contact
+@pytest.mark.parametrize("band, inside, past, message", [
+    ("p", {"contact_p_top": 3.555}, {"contact_p_top": 3.56},
+     "li1 of rail VPWR is 0.165 um from p contact Y, less than 0.17 um"),
+    ("n", {"ndiff_bottom": 0.4, "contact_n_bottom": 0.515}, {"ndiff_bottom": 0.4, "contact_n_bottom": 0.51},
+     "li1 of rail VGND is 0.165 um from n contact Y, less than 0.17 um"),
+], ids=["p", "n"])
+def test_contacts_keep_li1_spacing_to_the_rail(band, inside, past, message):
+    entry = edit_strips(case("inverter"), "n", w=0.75)
+    print(f"{band} band inside: {inside}")
+    assert problems_of(entry, edit_rules(**inside)) == []
+    print(f"{band} band past: {past}")
+    assert message in problems_of(entry, edit_rules(**past))
+
+
+# Widen the n strip, so that its Y contact still fits above the contact line when the band is lowered
+@pytest.mark.parametrize("band, inside, past, message", [
+    ("n", {"ndiff_bottom": 0.235}, {"ndiff_bottom": 0.23},
+     "outer end cap of MN1 is 0.100 um from the VGND edge, less than half the poly spacing (0.105 um)"),
+    ("p", {"pdiff_top": 3.835}, {"pdiff_top": 3.84},
+     "outer end cap of MP1 is 0.100 um from the VPWR edge, less than half the poly spacing (0.105 um)"),
+], ids=["n", "p"])
+def test_outer_end_cap_keeps_half_the_poly_spacing_to_the_edge(band, inside, past, message):
+    entry = edit_strips(case("inverter"), "n", w=0.75)
+    print(f"{band} band inside: {inside}")
+    assert problems_of(entry, edit_rules(**inside)) == []
+    print(f"{band} band past: {past}")
+    problems = problems_of(entry, edit_rules(**past))
+    assert message in problems
+    assert not any(p.startswith("outer end cap") and p != message for p in problems)
+
+
+@pytest.mark.parametrize("band, inside, past, message", [
+    ("n", {"contact_n_bottom": 0.835}, {"contact_n_bottom": 0.84},
+     "strip '[VGND] MN1:A [Y]' leaves 0.165 um for its Y contacts, less than the 0.17 um contact"),
+    ("p", {"contact_p_top": 3.53}, {"contact_p_top": 3.525},
+     "strip '[VPWR] MP1:A [Y]' leaves 0.165 um for its Y contacts, less than the 0.17 um contact"),
+], ids=["n", "p"])
+def test_strip_too_short_for_a_contact_is_refused(band, inside, past, message):
+    entry = edit_strips(case("inverter"), w=0.42)
+    print(f"{band} band inside: {inside}")
+    assert problems_of(entry, edit_rules(**inside)) == []
+    print(f"{band} band past: {past}")
+    assert message in problems_of(entry, edit_rules(**past))
 
 
 # Channel and pins

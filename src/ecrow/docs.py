@@ -271,7 +271,16 @@ def template_page(rules=None):
         "its gate by at least the poly width and joins at most one n gate and one p gate of the same net.",
         "* The end caps, pads and necks of different nets keep the poly spacing, measured along the axis that "
         "separates them most. Pad contacts keep their spacing to n and p diffusion.",
-        "* Contacts, pad straps, pin bars and channel crossings of different nets keep the li1 spacing.",
+        f"* The outer end cap of every gate, below an n strip or above a p strip, keeps "
+        f"{n(rules.draw.poly_space / 2)} um from its row edge, half the poly spacing. The flipped row mirrors its "
+        "end caps across the same edge, so the two rows keep the full spacing between them.",
+        f"* A contact of a net other than the rail's stays inside its contact line, at or above "
+        f"{n(bands.contact_n_bottom)} um in the n band or at or below {n(bands.contact_p_top)} um in the p band, "
+        f"with {n(rules.draw.diff_licon_side)} um of diffusion around it. A strip that leaves too little room "
+        "there for one contact is refused. Rail contacts fill their strip and are strapped to the rail.",
+        f"* The rail li1, which every cell draws {n(rules.rails.li1_width / 2)} um deep along its bottom and top "
+        "edges, and the contact straps, pad straps, pin bars and channel crossings of different nets keep the li1 "
+        "spacing.",
         "* An input pin lies on a pad of its own net, and an output pin passes over a contact of its net in "
         "every band that has one.",
         "* Every internal net that is contacted in both bands crosses the channel in li1 on a named track, and "

@@ -326,6 +326,17 @@ def contact_centre(rules, spans_of_strip, index):
     return (x0 + x1) // 2
 
 
+def contact_window(rules, item, net):
+    """(y0, y1) in nm that the contacts of a net may fill in a placed strip."""
+    bands, side = rules.bands, nm(rules.draw.diff_licon_side)
+    y0, y1 = item.y0 + side, item.y1 - side
+    if item.strip.band == "n" and net != RAILS["n"]:
+        y0 = max(y0, nm(bands.contact_n_bottom))
+    if item.strip.band == "p" and net != RAILS["p"]:
+        y1 = min(y1, nm(bands.contact_p_top))
+    return y0, y1
+
+
 # Measuring
 
 def _check_sizes(diagram, rules, problems):
@@ -484,7 +495,7 @@ def measure(diagram, rules=None):
         if device not in pad_of:
             problems.append(f"gate {device} ({net}) has no pad in the channel")
 
-    # Build the channel poly from end caps, pads and the necks that join them
+    # Build the poly from end caps, pads and the necks that join them
     cap = nm(draw.poly_endcap)
     half_pad = licon // 2 + nm(draw.poly_licon_side)
     cut_y0 = nm(bands.gate_contact_bottom)
@@ -495,6 +506,22 @@ def measure(diagram, rules=None):
             poly.append((net, device, (x0, item.y1, x1, item.y1 + cap)))
         else:
             poly.append((net, device, (x0, item.y0 - cap, x1, item.y0)))
+
+    # Keep the outer end caps off the row edge
+    # The flipped row mirrors its caps across the edge, so half the poly spacing on each side keeps the full spacing.
+    for device, (band, net, x0, x1, item) in gates.items():
+        if band == "n":
+            outer = (x0, item.y0 - cap, x1, item.y0)
+            gap, rail = outer[1], RAILS["n"]
+        else:
+            outer = (x0, item.y1, x1, item.y1 + cap)
+            gap, rail = height - outer[3], RAILS["p"]
+        poly.append((net, f"{device} outer cap", outer))
+        if 2 * gap < nm(draw.poly_space):
+            problems.append(f"outer end cap of {device} is {um(gap):.3f} um from the {rail} edge, less than "
+                            f"half the poly spacing ({draw.poly_space / 2:.3f} um)")
+
+    # Add the pads and their necks
     for pad in diagram.pads:
         if any(g not in gates for g in pad.gates):
             continue
@@ -530,13 +557,20 @@ def measure(diagram, rules=None):
                                 f"{band} diffusion, less than {draw.poly_diff_space} um")
     split_columns = _split_columns(gates, pad_of)
 
-    # Build the li1 from contact straps, pad straps, pin bars and channel crossings
-    li1 = []
-    reach = nm(draw.li1_licon_end) - nm(draw.diff_licon_side)
+    # Build the li1 from rails, contact straps, pad straps, pin bars and channel crossings
+    # Round the half rail up, so that an odd rail width is never let through.
+    rail_li1 = -(-nm(rules.rails.li1_width) // 2)
+    li1 = [(RAILS["n"], "rail VGND", (0, 0, width, rail_li1)),
+           (RAILS["p"], "rail VPWR", (0, height - rail_li1, width, height))]
+    end = nm(draw.li1_licon_end)
     for band in BANDS:
         for net, centre, item in contacts[band]:
-            y0 = 0 if net == RAILS["n"] and band == "n" else item.y0 - reach
-            y1 = height if net == RAILS["p"] and band == "p" else item.y1 + reach
+            low, high = contact_window(rules, item, net)
+            if high - low < licon:
+                problems.append(f"strip '{item.strip.text}' leaves {um(max(high - low, 0)):.3f} um for its {net} "
+                                f"contacts, less than the {draw.licon} um contact")
+            y0 = 0 if net == RAILS["n"] and band == "n" else low - end
+            y1 = height if net == RAILS["p"] and band == "p" else high + end
             li1.append((net, f"{band} contact {net}", (centre - licon // 2, y0, centre + licon // 2, y1)))
     strap_y0, strap_y1 = cut_y0 - nm(draw.li1_licon_end), cut_y0 + licon + nm(draw.li1_licon_end)
     for net, pad, box, cut in pad_boxes:
