@@ -22,10 +22,11 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
-# Draw every cell, then write GDS, .mag and LEF
+# Draw every cell, then write GDS, .mag, LEF and the corner array
 cells: venv
 	$(TIMED) cells $(PYTHON) -m ecrow.build --out $(BUILD)
 	$(TIMED) lef $(PYTHON) -m ecrow.lef --gds $(BUILD)/gds --out $(BUILD)/lef
+	$(TIMED) corners $(PYTHON) -m ecrow.corners --out $(BUILD)/corners
 
 # Extract the netlists that characterisation and signoff simulate
 extract: cells

@@ -1,0 +1,250 @@
+"""Corner array of the row cells."""
+
+import argparse
+import itertools
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from ecrow import cells, gds, layers
+from ecrow import rules as table
+
+NAME = "ecrow_corners"
+TAP = "ecrow__tap_1"
+FILLS = ("ecrow__fill_2", "ecrow__fill_1")
+MARGIN = 2
+TILES_PER_BAND = 24
+SPACER_TAP_PITCH = 48
+SCHEMATICS = Path(__file__).resolve().parents[2] / "cells"
+
+# Side edges that meet on the shared rail: both left edges, both right edges, or the upper cell just after
+# or just before the lower one
+OFFSETS = ("left", "right", "after", "before")
+
+
+@dataclass(frozen=True)
+class Tile:
+    """Two cells in neighbouring rows of a band, whose side edges meet on their shared rail."""
+    lower: str
+    upper: str
+    lower_flipped: bool
+    upper_flipped: bool
+    offset: str
+    rail: str
+
+
+@dataclass(frozen=True)
+class Place:
+    cell: str
+    row: int
+    site: int
+    flipped: bool = False
+
+
+def widths():
+    """Width of every row cell in sites."""
+    return {name: cells.module(name).SITES for name in cells.NAMES}
+
+
+def shift(offset, lower, upper):
+    """Sites from the lower cell's left edge to the upper cell's left edge."""
+    return {"left": 0, "right": lower - upper, "after": lower, "before": -upper}[offset]
+
+
+def tiles(names=None):
+    """Every pair of row cells across each shared rail, at each corner offset and in all four orientation pairs."""
+    names = list(names or cells.NAMES)
+    sites = widths()
+    out = []
+    for rail in ("VPWR", "VGND"):
+        for lower, upper in itertools.product(names, repeat=2):
+            seen = set()
+            for offset in OFFSETS:
+                step = shift(offset, sites[lower], sites[upper])
+                if step in seen:
+                    continue
+                seen.add(step)
+                for lower_flipped, upper_flipped in itertools.product((False, True), repeat=2):
+                    out.append(Tile(lower, upper, lower_flipped, upper_flipped, offset, rail))
+    return out
+
+
+def fill(row, start, end):
+    """Fill cells over the sites from start to end of a row."""
+    sites = widths()
+    out, site = [], start
+    for name in FILLS:
+        while end - site >= sites[name]:
+            out.append(Place(name, row, site))
+            site += sites[name]
+    if site != end:
+        raise ValueError(f"row {row}: no fill for the sites {site} to {end}")
+    return out
+
+
+def tapped_fill(row, start, end):
+    """Fill from start to end of a row, with a tap cell at start, at end and at least every tap pitch between."""
+    tap = widths()[TAP]
+    if end - start < tap:
+        raise ValueError(f"row {row}: no room for a tap cell between sites {start} and {end}")
+    starts = list(range(start, end - tap, SPACER_TAP_PITCH))
+    if starts and end - tap - starts[-1] < tap:
+        starts.pop()
+    starts.append(end - tap)
+    out = fill(row, start, starts[0])
+    for left, right in zip(starts, starts[1:] + [end]):
+        out.append(Place(TAP, row, left))
+        out += fill(row, left + tap, right)
+    return out
+
+
+@dataclass
+class Array:
+    """The placements of a corner array, its size in rows and sites, and where each tile's pair landed."""
+    places: list
+    rows: int
+    length: int
+    pairs: list
+
+
+def plan(tile_list=None, per_band=TILES_PER_BAND):
+    """Placements of the whole array, with the tiles of each band side by side.
+
+    Rows alternate upright and flipped from row 0. A band of VPWR tiles uses an upright row and the
+    flipped row above it, a band of VGND tiles a flipped row and the upright row above it, and a row of
+    fill and taps between bands keeps tiles of different bands apart.
+    """
+    tile_list = list(tiles() if tile_list is None else tile_list)
+    if not tile_list:
+        raise ValueError("a corner array needs at least one tile")
+    sites = widths()
+    tap = sites[TAP]
+    by_rail = {}
+    for rail in ("VPWR", "VGND"):
+        chosen = [tile for tile in tile_list if tile.rail == rail]
+        by_rail[rail] = [(rail, chosen[index:index + per_band]) for index in range(0, len(chosen), per_band)]
+    bands = [band for pair in itertools.zip_longest(by_rail["VPWR"], by_rail["VGND"]) for band in pair if band]
+
+    # Lay out each band's tiles from the left, with a tap cell at the start of each tile in both rows
+    rows, places, pairs, row = [], [], [], 0
+    for rail, members in bands:
+        lower = row if (row % 2 == 0) == (rail == "VPWR") else row + 1
+        if lower != row:
+            rows.append((row, 0))
+        site = 0
+        for tile in members:
+            step = shift(tile.offset, sites[tile.lower], sites[tile.upper])
+            lower_x = site + tap + MARGIN + max(0, -step)
+            upper_x = lower_x + step
+            end = max(lower_x + sites[tile.lower], upper_x + sites[tile.upper]) + MARGIN
+            pair = []
+            for index, (name, x, flipped) in enumerate(((tile.lower, lower_x, tile.lower_flipped),
+                                                        (tile.upper, upper_x, tile.upper_flipped))):
+                pair.append(Place(name, lower + index, x, flipped))
+                places.append(Place(TAP, lower + index, site))
+                places += fill(lower + index, site + tap, x)
+                places.append(pair[-1])
+                places += fill(lower + index, x + sites[name], end)
+            pairs.append((tile, *pair))
+            site = end
+        rows += [(lower, site), (lower + 1, site)]
+        row = lower + 3
+        rows.append((lower + 2, 0))
+    rows.pop()
+    length = max(end for _, end in rows) + tap
+
+    # Run every row to the array's end with fill and taps
+    for number, start in rows:
+        places += tapped_fill(number, start, length)
+    return Array(places, len(rows), length, pairs)
+
+
+def orientation(row, flipped):
+    """DEF orientation of a cell in a row: rows alternate N and FS, and a flipped cell is mirrored in x."""
+    if row % 2 == 0:
+        return "FN" if flipped else "N"
+    return "S" if flipped else "FS"
+
+
+def reference(cell, place, site_width, height):
+    """A gdstk reference that puts a cell on its sites in its row and orientation."""
+    width = cells.module(place.cell).SITES * site_width
+    x, y = place.site * site_width, place.row * height
+    kind = orientation(place.row, place.flipped)
+    if kind == "N":
+        return gdstk.Reference(cell, (x, y))
+    if kind == "FN":
+        return gdstk.Reference(cell, (x + width, y), rotation=3.141592653589793, x_reflection=True)
+    if kind == "FS":
+        return gdstk.Reference(cell, (x, y + height), x_reflection=True)
+    return gdstk.Reference(cell, (x + width, y + height), rotation=3.141592653589793)
+
+
+def write_gds(array, path):
+    """The array as a GDS of references to the row cells, with the rails labelled in the top cell."""
+    rules = table.load()
+    site_width, height = rules.site.width, rules.site.height
+    library = gdstk.Library("ecrow", unit=gds.UNIT, precision=gds.PRECISION)
+    drawn = {}
+    for name in sorted({place.cell for place in array.places}):
+        drawn[name] = gds.cell_of(cells.layout(name), name)
+        library.add(drawn[name])
+    top = gdstk.Cell(NAME)
+    for place in array.places:
+        top.add(reference(drawn[place.cell], place, site_width, height))
+
+    # Outline and rail labels
+    number, datatype = layers.number("prBoundary")
+    top.add(gdstk.rectangle((0, 0), (array.length * site_width, array.rows * height), layer=number, datatype=datatype))
+    text, kind = layers.number("met1", "label")
+    for edge in range(array.rows + 1):
+        net = "VGND" if edge % 2 == 0 else "VPWR"
+        top.add(gdstk.Label(net, (site_width / 2, edge * height), layer=text, texttype=kind))
+    library.add(top)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return Path(path)
+
+
+def ports(name):
+    """Port order of a cell, from the .SUBCKT line of its hand-written schematic."""
+    path = SCHEMATICS / name / f"{name}.cdl"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == name:
+            return words[2:]
+    raise ValueError(f"{path}: no .SUBCKT {name}")
+
+
+def write_cdl(array, path):
+    """The array's schematic: one instance of each placed cell, signal pins left open as in the layout."""
+    order = {name: ports(name) for name in sorted({place.cell for place in array.places})}
+    lines = [f"* {NAME} schematic, written by ecrow.corners from its placement list",
+             f".SUBCKT {NAME} VGND VPWR"]
+    for index, place in enumerate(array.places):
+        nets = [port if port in ("VGND", "VPWR") else f"{port}_{index}" for port in order[place.cell]]
+        lines.append(f"X{index} {' '.join(nets)} {place.cell}")
+    lines += [".ENDS", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the corner array of the row cells as GDS and CDL")
+    parser.add_argument("--out", default="build/corners", help="output folder")
+    args = parser.parse_args(argv)
+    array = plan()
+    out = Path(args.out)
+    site = table.load().site
+    print(f"{NAME}: {len(array.pairs)} tiles of {len(cells.NAMES)} cells, {array.rows} rows, "
+          f"{array.length * site.width:.2f} by {array.rows * site.height:.2f} um")
+    print(f"{NAME}: {write_gds(array, out / (NAME + '.gds'))}")
+    print(f"{NAME}: {write_cdl(array, out / (NAME + '.cdl'))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
