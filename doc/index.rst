@@ -12,6 +12,8 @@ ecrow is a library of thick-oxide devices and 3.3 V row cells for SKY130. Every 
      - the row template, its rule table and the stick diagrams of the two latches
    * - `characterisation.rst <characterisation.rst>`_
      - the characterisation method (the characteriser is not built yet)
+   * - `corners.rst <corners.rst>`_
+     - the corner array, which places every cell against every cell across a shared rail
    * - `design_review.rst <design_review.rst>`_
      - the findings of the design reviews and what covers each one
 

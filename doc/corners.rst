@@ -1,0 +1,46 @@
+Corner array
+============
+
+The corner array ``ecrow_corners`` places every row cell against every row cell across a shared rail, so that signoff judges the places where four cells meet. signoff's abutment check places cells side by side and above one another, but not diagonally, and a tap cell whose implants were clean in that check still failed when a second tap sat one tap width away in the flipped row above.
+
+The array is drawn by ``ecrow.corners`` from the cell list of the package, so it grows with every new cell. ``make`` writes it to ``build/corners/ecrow_corners.gds`` with its schematic ``build/corners/ecrow_corners.cdl``, and ``signoff/ecrow.toml`` lists it as a ``[[cell]]`` with ``row = false``. signoff's drc check runs the kit's KLayout deck and Magic's full rules on it, and its lvs check matches it against the schematic.
+
+Tiles
+-----
+
+A tile holds two cells in neighbouring rows, placed so that a side edge of one meets a side edge of the other on their shared rail. Each ordered pair of cells is placed in these ways:
+
+===========  ==================================================================================================
+Item         Values
+===========  ==================================================================================================
+Shared rail  VPWR (an upright row below a flipped row), VGND (a flipped row below an upright row)
+Offset       left edges together, right edges together, the upper cell just after the lower one, or just before it
+Orientation  each cell as drawn or mirrored in x, so N or FN in an upright row and FS or S in a flipped row
+===========  ==================================================================================================
+
+Offsets that coincide, as the two edge-aligned ones do for cells of equal width, are placed once. Each tile starts with a tap cell in both rows, and two sites of fill separate the pair from the tap and from the next tile, so the pair meets fill on both sides as it would in a filled row.
+
+Array
+-----
+
+Tiles of one rail are laid side by side in a band of two rows, 24 tiles a band. Rows alternate upright and flipped from the bottom, VPWR and VGND bands alternate, and a row of fill and taps lies between two bands. Every row is filled end to end and holds a tap cell at least every 48 sites (23.04 um), within the tap pitch of the template. The rail labels in the top cell name every rail VGND or VPWR, and the configuration marks both nets as joined, because the rails of different rows are joined only at the level above.
+
+With the four cells of Release 2 drawn so far the array holds 464 tiles in 59 rows, 120 um by 240 um.
+
+Results
+-------
+
+=====================================================  ====================================================================
+Run                                                    Result
+=====================================================  ====================================================================
+``signoff run signoff/ecrow.toml`` on commit f42cd94   drc and lvs pass on ``ecrow_corners`` (480 devices)
+The same run on a copy with the tap cell as landed     drc fails, KLayout reports nsdm.1, nsdm.2, psdm.1 and psdm.2 (54 each)
+                                                       at the tap corners across VPWR
+=====================================================  ====================================================================
+
+The second row is kept as the fault ``tap_nsdm_at_vpwr`` in ``signoff/ecrow.toml``. Its patch draws the tap cell's nsdm up to the VPWR edge again, and signoff's faults check requires the drc check on the array to fail.
+
+Limits
+------
+
+The array places the pairs only at the offsets where their side edges meet. Partial overlaps at other site offsets across a rail are not in the array. Across a rail the template keeps every cell alike (the rail stripes, psdm along VPWR, hvntm, the end caps 0.105 um from the edge and the contact lines), and signoff's abutment check samples cells above one another. Only the pairs of the array itself are judged in full.

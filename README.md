@@ -6,7 +6,7 @@ ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package 
 
 | Command | What it does |
 |---|---|
-| `make` | sets up `.venv`, draws every cell (`build/gds`, `build/mag`, `build/lef`) and writes the extracted netlists (`build/extracted`) |
+| `make` | sets up `.venv`, draws every cell (`build/gds`, `build/mag`, `build/lef`) and the corner array (`build/corners`), and writes the extracted netlists (`build/extracted`) |
 | `make check` | does the same, then runs the unit tests and `signoff run signoff/ecrow.toml` |
 
 Both commands do all of the set-up on a fresh machine. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
@@ -42,6 +42,8 @@ The Python packages are laygo2 0.6.9, PyYAML and matplotlib (laygo2 imports both
 
 Every cell has VPWR and VGND on met1 rails. Wells are tied only in `ecrow__tap_1`, so the other cells have no well pins and every row needs a tap cell at least every 28 um. A row is filled end to end with cells, taps and fill.
 
+The corner array `ecrow_corners` places every cell against every cell across both shared rails, with their side edges meeting at the rail, in all four pairs of orientations. It is signed off with the cells, and `doc/corners.rst` describes it.
+
 The GDS is the sign-off view of a row cell. The .mag view is the layout as Magic reads it, for viewing and editing in Magic. When Magic writes it out again, it grows the implants, hvi and hvntm back around each device, in place of the full-width stripes that let cells abut, so a row built from the .mag views fails the hvi, hvntm and implant spacing rules. A signoff run that judged the .mag views in place of the GDS failed its abutment and drc checks on exactly these rules.
 
 LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW under CORE, and OpenROAD discards a whole LEF file that uses another token. The tie cell `ecrow__conb_1`, which drives both levels, will therefore be written as CLASS CORE.
@@ -51,10 +53,11 @@ LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW u
 | Path | Content |
 |---|---|
 | `src/ecrow/rules.toml` | the template's rule table |
-| `src/ecrow/` | rule reader, devices, row frame, GDS and LEF writers |
+| `src/ecrow/` | rule reader, devices, row frame, GDS and LEF writers, corner array |
 | `src/ecrow/cells/` | the layout source of each cell |
 | `cells/NAME/NAME.cdl` | hand-written schematics |
 | `lef/` | committed LEF abstracts and the site, written by `ecrow.lef` |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `doc/` | user guide |
 | `tests/` | unit tests and their cases |
+| `tests/faults/` | the patches of the planted faults that `signoff/ecrow.toml` lists |
