@@ -9,7 +9,7 @@ TIMED := bash scripts/timed
 # Run the package from this tree, so that a patched copy builds its own sources
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells extract test signoff check clean
+.PHONY: all venv cells extract test signoff check clean bench-inv_1
 
 all: extract
 
@@ -30,6 +30,16 @@ cells: venv
 # Extract the netlists that characterisation and signoff simulate
 extract: cells
 	$(TIMED) extract signoff extract signoff/ecrow.toml
+
+# Measure the inverter's delays on its extracted and schematic netlists
+# Point INV_1_EXTRACTED and INV_1_SCHEMATIC at another tree's netlists to bench an earlier drawing.
+INV_1_EXTRACTED ?= $(BUILD)/extracted/ecrow__inv_1.spice
+INV_1_SCHEMATIC ?= cells/ecrow__inv_1/ecrow__inv_1.cdl
+INV_1_BENCH ?= $(BUILD)/bench/inv_1
+
+bench-inv_1: extract
+	$(TIMED) bench-extracted bash benches/run benches/inv_1_delay.sp $(INV_1_EXTRACTED) $(INV_1_BENCH)/extracted
+	$(TIMED) bench-schematic bash benches/run benches/inv_1_delay.sp $(INV_1_SCHEMATIC) $(INV_1_BENCH)/schematic
 
 # Run the unit tests
 test: venv

@@ -3,7 +3,7 @@
 import gdstk
 import pytest
 
-from ecrow import cells, gds, layers
+from ecrow import cells, devices, gds, layers
 from ecrow import rules as table
 from ecrow.rules import nm
 
@@ -73,6 +73,89 @@ def test_inverter_devices_in_their_bands(drawn):
             assert nm(RULES.bands.ndiff_bottom) <= y0 and y1 <= nm(RULES.bands.ndiff_top)
         else:
             assert nm(RULES.bands.pdiff_bottom) <= y0 and y1 <= nm(RULES.bands.pdiff_top)
+
+
+def inside(inner, outer):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+def touch(first, second):
+    return first[0] <= second[2] and second[0] <= first[2] and first[1] <= second[3] and second[1] <= first[3]
+
+
+def rail_of(cell):
+    """A function that names the rail an li1-strapped box reaches, or None for a signal net."""
+    straps = boxes(cell, "li1") + boxes(cell, "li1", "pin")
+    parent = list(range(len(straps)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    # Join touching li1 shapes into nets
+    for first in range(len(straps)):
+        for second in range(first + 1, len(straps)):
+            if touch(straps[first], straps[second]):
+                parent[root(first)] = root(second)
+
+    # Name the nets that reach a rail
+    rails = {}
+    for index, (_, y0, _, y1) in enumerate(straps):
+        if y0 == 0:
+            rails[root(index)] = "VGND"
+        if y1 == HEIGHT:
+            rails[root(index)] = "VPWR"
+
+    def rail(box):
+        nets = {rails.get(root(index)) for index, strap in enumerate(straps) if inside(box, strap)}
+        assert len(nets) == 1, f"contact at {box} sits under {len(nets)} li1 nets"
+        return nets.pop()
+
+    return rail
+
+
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_signal_contacts_inside_contact_lines(drawn, name):
+    cell = drawn[name]
+    nwell = nm(RULES.wells.nwell_bottom)
+    p_top, n_bottom = nm(RULES.bands.contact_p_top), nm(RULES.bands.contact_n_bottom)
+    rail = rail_of(cell)
+    checked = {"n": 0, "p": 0}
+    for contact in boxes(cell, "licon1"):
+        diffusion = [box for box in boxes(cell, "diff") if inside(contact, box)]
+        if not diffusion:
+            continue
+        band = "p" if diffusion[0][1] >= nwell else "n"
+        net = rail(contact)
+        if band == "p" and net != "VPWR":
+            assert contact[3] <= p_top, f"{name}: p-band contact at {contact} reaches above {p_top}"
+            checked["p"] += 1
+        if band == "n" and net != "VGND":
+            assert contact[1] >= n_bottom, f"{name}: n-band contact at {contact} reaches below {n_bottom}"
+            checked["n"] += 1
+    print(f"{name}: {checked['n']} n-band and {checked['p']} p-band signal contacts inside the contact lines")
+    if name == "ecrow__inv_1":
+        assert checked["n"] and checked["p"]
+
+
+def test_inverter_pfet_fills_the_p_band(drawn):
+    cell = drawn["ecrow__inv_1"]
+    nwell = nm(RULES.wells.nwell_bottom)
+    pdiff = [box for box in boxes(cell, "diff") if box[1] >= nwell]
+    assert [(y0, y1) for _, y0, _, y1 in pdiff] == [(nm(RULES.bands.pdiff_bottom), nm(RULES.bands.pdiff_top))]
+
+    # Source contacts as many as fit, drain contacts below the contact line
+    rail = rail_of(cell)
+    draw = RULES.draw
+    in_band = [box for box in boxes(cell, "licon1") if inside(box, pdiff[0])]
+    source = [box for box in in_band if rail(box) == "VPWR"]
+    drain = [box for box in in_band if rail(box) is None]
+    fit = devices.contact_count(pdiff[0][3] - pdiff[0][1], nm(draw.diff_licon_side), nm(draw.licon), nm(draw.licon_space))
+    print(f"inv_1 pfet: {len(source)} source and {len(drain)} drain contacts, {fit} fit")
+    assert len(source) == fit == 4
+    assert len(drain) == 3
 
 
 def test_fill_has_no_device(drawn):

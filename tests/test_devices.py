@@ -40,6 +40,42 @@ def test_fingers_share_source_and_drain():
     print("four fingers: 3 source and 2 drain columns")
 
 
+def contacts(shapes, terminal=None):
+    """Contact boxes of a device, or of one terminal's columns."""
+    columns = None if terminal is None else {box[1] for box in shapes.pins[terminal]}
+    return [r[2:] for r in shapes.rects if r[0] == "licon1" and (columns is None or r[2] in columns)]
+
+
+def test_window_holds_one_contact():
+    shapes = devices.pfet_shapes(w=1.375, windows={"D": (0.2, 0.37)})
+    assert [(y0, y1) for _, y0, _, y1 in contacts(shapes, "D")] == [(200, 370)]
+    with pytest.raises(devices.DeviceError, match="holds no diffusion contact"):
+        devices.pfet_shapes(w=1.375, windows={"D": (0.2, 0.365)})
+    print("D window 0.17 um tall: one contact; 0.165 um: refused")
+
+
+def test_window_contact_count():
+    full = devices.pfet_shapes(w=1.375)
+    kept = devices.pfet_shapes(w=1.375, windows={"D": (None, 1.19)})
+    print(f"W = 1.375: {len(contacts(full))} contacts in full rows, {len(contacts(kept))} with the D window")
+    assert len(contacts(full, "S")) == len(contacts(full, "D")) == 4
+    assert len(contacts(kept, "S")) == 4 and len(contacts(kept, "D")) == 3
+
+    # Check the drain row and its strap
+    assert [y0 for _, y0, _, _ in contacts(kept, "D")] == [190, 530, 870]
+    _, _, strap_bottom, _, strap_top = kept.pins["D"][0]
+    assert (strap_bottom, strap_top) == (190 - 80, 1040 + 80)
+
+
+def test_bad_windows_are_refused():
+    with pytest.raises(devices.DeviceError, match="for S or D"):
+        devices.nfet_shapes(w=0.75, windows={"G": (None, 0.5)})
+    with pytest.raises(devices.DeviceError, match="off the"):
+        devices.nfet_shapes(w=0.75, windows={"D": (0.0425, None)})
+    with pytest.raises(devices.DeviceError, match="pair"):
+        devices.nfet_shapes(w=0.75, windows={"D": 0.2})
+
+
 def test_tap_contact_count():
     assert sum(1 for r in devices.ptap_shapes(0.76, 0.255).rects if r[0] == "licon1") == 2
     assert sum(1 for r in devices.ptap_shapes(0.755, 0.255).rects if r[0] == "licon1") == 1
@@ -54,3 +90,5 @@ def test_templates_generate_instances():
     instance = templates["nfet"].generate(name="MN", params={"w": 0.75, "l": 0.5})
     assert set(instance.pins) == {"S", "D", "G"}
     assert instance.native_elements
+    kept = templates["pfet"].generate(name="MP", params={"w": 1.375, "l": 0.5, "windows": {"D": (None, 1.19)}})
+    assert kept.pins["D"].xy[1][1] == 1040 + 80

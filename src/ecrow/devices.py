@@ -76,15 +76,50 @@ def check_size(kind, w, l, fingers):
             raise DeviceError(f"{kind}: {name} = {value} um is off the {rules.process.manufacturing_grid} um grid")
 
 
-def mos(kind, w, l, fingers=1, gate_side="top", reach=None):
+def contact_rows(kind, terminal, window, w, side, licon, space):
+    """Contact offsets of one terminal's columns, centred in its window or across the diffusion."""
+    low, high = side, nm(w) - side
+    if window is not None:
+        try:
+            window_low, window_high = window
+        except (TypeError, ValueError):
+            raise DeviceError(f"{kind}: the {terminal} window {window!r} is not a (low, high) pair") from None
+        grid = table.load().process.manufacturing_grid
+        for edge in (window_low, window_high):
+            if edge is None:
+                continue
+            if isinstance(edge, bool) or not isinstance(edge, (int, float)):
+                raise DeviceError(f"{kind}: the {terminal} window edge {edge!r} is not a length in um")
+            if not table.on_grid(edge, grid):
+                raise DeviceError(f"{kind}: the {terminal} window edge {edge} um is off the {grid} um grid")
+        if window_low is not None:
+            low = max(low, nm(window_low))
+        if window_high is not None:
+            high = min(high, nm(window_high))
+    rows = [low + y for y in contact_row(high - low, 0, licon, space)]
+    if not rows and window is None:
+        raise DeviceError(f"{kind}: W = {w} um holds no diffusion contact")
+    if not rows:
+        raise DeviceError(f"{kind}: the {terminal} window {tuple(window)} um holds no diffusion contact at W = {w} um")
+    return rows
+
+
+def mos(kind, w, l, fingers=1, gate_side="top", reach=None, windows=None):
     """Shapes of a fingered MOS device, diffusion from (0, 0).
 
     The gates leave the diffusion on gate_side by reach um (the poly end cap
     when None), where the cell joins them and places the gate contact.
+    windows maps S or D to a (low, high) span in um above the diffusion's
+    bottom edge that holds that terminal's contacts; either end may be None.
+    A terminal without a window keeps the full centred row.
     """
     check_size(kind, w, l, fingers)
     if gate_side not in ("top", "bottom"):
         raise DeviceError(f"{kind}: gate side {gate_side!r} is neither top nor bottom")
+    windows = dict(windows or {})
+    for terminal in windows:
+        if terminal not in ("S", "D"):
+            raise DeviceError(f"{kind}: a contact window is for S or D, not {terminal!r}")
     draw = table.load().draw
     W, L = nm(w), nm(l)
     licon, gap, end, side = nm(draw.licon), nm(draw.licon_gate_space), nm(draw.diff_licon_end), nm(draw.diff_licon_side)
@@ -92,21 +127,22 @@ def mos(kind, w, l, fingers=1, gate_side="top", reach=None):
     far = cap if reach is None else nm(reach)
     column = licon + 2 * gap
     length = 2 * end + (fingers + 1) * licon + fingers * (L + 2 * gap)
-    rows = contact_row(W, side, licon, nm(draw.licon_space))
-    if not rows:
-        raise DeviceError(f"{kind}: W = {w} um holds no diffusion contact")
+    rows = {terminal: contact_rows(kind, terminal, windows.get(terminal), w, side, licon, nm(draw.licon_space))
+            for terminal in ("S", "D")}
 
     shapes = Shapes()
     shapes.add("diff", 0, 0, length, W)
 
     # Source and drain columns
-    strap_low, strap_high = rows[0] - nm(draw.li1_licon_end), rows[-1] + licon + nm(draw.li1_licon_end)
     for index in range(fingers + 1):
+        terminal = "S" if index % 2 == 0 else "D"
         x = end + index * (licon + L + 2 * gap)
-        for y in rows:
+        for y in rows[terminal]:
             shapes.add("licon1", x, y, x + licon, y + licon)
+        strap_low = rows[terminal][0] - nm(draw.li1_licon_end)
+        strap_high = rows[terminal][-1] + licon + nm(draw.li1_licon_end)
         shapes.add("li1", x, strap_low, x + licon, strap_high)
-        shapes.pin("S" if index % 2 == 0 else "D", "li1", x, strap_low, x + licon, strap_high)
+        shapes.pin(terminal, "li1", x, strap_low, x + licon, strap_high)
 
     # Gates
     for index in range(fingers):
@@ -193,12 +229,12 @@ def _template(cellname, draw):
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=cellname)
 
 
-def nfet_shapes(w=0.42, l=0.5, fingers=1, gate_side="top", reach=None):
-    return mos("nfet", w, l, fingers, gate_side, reach)
+def nfet_shapes(w=0.42, l=0.5, fingers=1, gate_side="top", reach=None, windows=None):
+    return mos("nfet", w, l, fingers, gate_side, reach, windows)
 
 
-def pfet_shapes(w=0.42, l=0.5, fingers=1, gate_side="bottom", reach=None):
-    return mos("pfet", w, l, fingers, gate_side, reach)
+def pfet_shapes(w=0.42, l=0.5, fingers=1, gate_side="bottom", reach=None, windows=None):
+    return mos("pfet", w, l, fingers, gate_side, reach, windows)
 
 
 def ptap_shapes(length=0.42, height=0.17, contacts=None):

@@ -9,7 +9,7 @@ SITES = 3
 CLASS = "CORE"
 PINS = {"A": "INPUT", "Y": "OUTPUT"}
 NFET_W = 0.75
-PFET_W = 1.25
+PFET_W = 1.375
 L = 0.5
 
 
@@ -20,14 +20,23 @@ def layout():
     H = nm(rules.site.height)
     templates = devices.templates()
 
-    # Place the devices, centred, sources on the left
+    # Keep the drain contacts inside the contact lines
+    # The pfet fills the p band, so its drain contacts stop short of the top edge and leave the li1 space to
+    # VPWR; the source contacts join the rail and take the full row.
     gap = bands.pdiff_bottom - bands.ndiff_top
-    nfet = templates["nfet"].generate(name="MN", params={"w": NFET_W, "l": L, "gate_side": "top", "reach": gap})
-    pfet = templates["pfet"].generate(name="MP", params={"w": PFET_W, "l": L, "gate_side": "bottom", "reach": gap})
+    nfet_bottom = bands.ndiff_top - NFET_W
+    nfet_drain = (round(bands.contact_n_bottom - nfet_bottom, 3), None)
+    pfet_drain = (None, round(bands.contact_p_top - bands.pdiff_bottom, 3))
+
+    # Place the devices, centred, sources on the left
+    nfet = templates["nfet"].generate(name="MN", params={"w": NFET_W, "l": L, "gate_side": "top", "reach": gap,
+                                                         "windows": {"D": nfet_drain}})
+    pfet = templates["pfet"].generate(name="MP", params={"w": PFET_W, "l": L, "gate_side": "bottom", "reach": gap,
+                                                         "windows": {"D": pfet_drain}})
     length = nfet.bbox[1][0] - nfet.bbox[0][0]
     left = (SITES * nm(rules.site.width) - length) // 2
     left -= left % 5
-    nfet.xy = [left, nm(bands.ndiff_top - NFET_W)]
+    nfet.xy = [left, nm(nfet_bottom)]
     pfet.xy = [left, nm(bands.pdiff_bottom)]
 
     # Tie the sources to the rails

@@ -8,8 +8,11 @@ ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package 
 |---|---|
 | `make` | sets up `.venv`, draws every cell (`build/gds`, `build/mag`, `build/lef`) and writes the extracted netlists (`build/extracted`) |
 | `make check` | does the same, then runs the unit tests and `signoff run signoff/ecrow.toml` |
+| `make bench-inv_1` | does what `make` does, then measures the rise and fall delays of `ecrow__inv_1` on its extracted and its schematic netlist (`build/bench/inv_1`) |
 
-Both commands do all of the set-up on a fresh machine. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
+All three commands do all of the set-up on a fresh machine. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
+
+The inverter bench drives A with straight 0.12 ns ramps (0.072 ns from 20 to 80 %), loads Y with 10 fF and measures both delays at 50 % at tt, 3.3 V and 25 C, with the kit's combined models, on one thread and at a fixed 2 ps step. You can bench another tree's drawing by pointing `INV_1_EXTRACTED` and `INV_1_SCHEMATIC` at its netlists and `INV_1_BENCH` at a folder of its own. The schematic has no junction areas and no wiring, so it runs about 10 ps faster on both edges than the extracted netlist.
 
 ## Sign-off
 
@@ -58,3 +61,4 @@ LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW u
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `doc/` | user guide |
 | `tests/` | unit tests and their cases |
+| `benches/` | ngspice delay benches and their runner |
