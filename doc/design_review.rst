@@ -1,7 +1,7 @@
 Design review
 =============
 
-ecrow's plan went through a design review before any layout was drawn, and a second review of the clock gate, the latches and the abstracts followed. Each finding was raised with a case that fails. The tables below give each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where that test belongs to later work, the entry says "not built yet", and the item has a row in ``signoff/pending`` until it is built.
+ecrow's plan went through a design review before any layout was drawn, and a second review of the clock gate, the latches and the abstracts followed. After the first row cells landed, three faults of the template were found and repaired, and the repair was reviewed twice. Each finding was raised with a case that fails. The tables below give each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where that test belongs to later work, the entry says "not built yet", and the item has a row in ``signoff/pending`` until it is built.
 
 First review
 ------------
@@ -100,3 +100,113 @@ Every case of the second review concerns a part that is not built yet. The rules
      - serious
      - Setup is judged by the D-to-Q delay staying within 10 % of its reference. For both setup and hold, Q must keep the intended value until well after GATE has closed.
      - Not built yet: the constraint search of the characteriser on ``ecrow__dlxtp_1``.
+
+Template repair
+---------------
+
+These three cases were found by placing, measuring and reviewing the first row cells. Each would have been copied into every cell drawn after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two ``ecrow__tap_1`` in the two rows that share VPWR, offset by one tap width (0.96 um), the placement that OpenROAD's ``tapcell`` makes. The tap's nsdm reached the VPWR edge where every other cell has psdm, so two nsdm and two psdm regions met at a single corner, and the kit's KLayout deck reported nsdm.1, nsdm.2, psdm.1 and psdm.2 in all four orientation pairs. signoff's abutment check, which places cells only beside and above one another, passed.
+     - serious
+     - The tap's n-tap ends at 3.565 um, its nsdm runs from 0.38 to 3.69 um, and psdm covers 3.69 um to the VPWR edge, as in every other cell.
+     - The corner array ``ecrow_corners`` (`corners.rst <corners.rst>`_) under signoff's drc and lvs checks. On a copy with the tap as landed, drc on the array reported the four rules 54 times each. The fault ``tap_nsdm_at_vpwr`` plants the old implants in a copy on every run, and signoff's faults check requires drc to fail on it.
+   * - 2
+     - The stick-diagram check left out the rail li1 and the outer poly end caps. A p strip against the top of the p band put the li1 strap of a non-VPWR contact 0.05 um (W = 0.64 um) or 0.11 um (W = 1.1 um) from the VPWR rail li1, against li.3 (0.17 um), and both latch diagrams passed.
+     - serious
+     - The check draws both rail li1 stripes and holds every outer end cap 0.105 um (half the poly spacing) from its row edge. Contacts of a net other than the rail's stay at or above 0.515 um in the n band and at or below 3.555 um in the p band, a rule now held in the rule table and on the template page. Both diagrams pass again with their strips unchanged.
+     - ``tests/test_sticks.py``, with a case just inside and one 0.005 um past each new spacing and a strip too short for one contact inside its line. ``tests/test_rules.py`` holds the contact lines and end caps against the rail li1 and the row edges.
+   * - 3
+     - The inverter's pfet was 1.25 um against an nfet of 0.75 um. On the extracted cell at tt, 3.3 V, 25 C, 0.072 ns input slew and 10 fF, the rise delay was 142 ps against a fall of 109 ps.
+     - moderate
+     - The pfet fills the p band (W = 1.375 um) with its drain contacts at or below 3.555 um. A sweep of the nfet from 0.6 to 1.07 um with that pfet found no width better on both edges, so the nfet stays 0.75 um.
+     - ``tests/test_cells.py`` holds every contact to its line and the pfet to the band. ``make bench-inv_1`` measures both delays on the extracted and the schematic netlist (table below), and ``tests/test_bench.py`` runs it on the schematic.
+
+The inverter's delays, from ``make bench-inv_1`` on this change and on the commit before it (db0dee7), are:
+
+=============  ===========  =========  =========
+Pfet W (um)    Netlist      Rise (ps)  Fall (ps)
+=============  ===========  =========  =========
+1.25           extracted    145.3      110.8
+1.25           schematic    133.6      101.5
+1.375          extracted    135.9      111.9
+1.375          schematic    125.0      102.4
+=============  ===========  =========  =========
+
+The schematic carries no junction areas and no wiring, which accounts for its 9 to 12 ps lead on both edges.
+
+Review of the repair plan
+-------------------------
+
+Before the repair was drawn, one reviewer built the proposed tap implants (A) and a p band raised to 3.865 um (B) in a copy and ran both decks on single cells, two- and three-row blocks with taps in all four orientations, a block's top row and 56 diagonal tap tiles. Part A held in both decks and part B was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In a block's top row, whose top edge is VPWR, the nwell ends at 4.07 um, so p diffusion up to 3.865 um is enclosed by 0.205 um against Magic's 0.33 um (diff/tap.17). The KLayout deck has no such rule.
+     - serious
+     - The p band keeps its top at 3.74 um, so a pfet is at most 1.375 um in one finger.
+     - The rule table's band top, and signoff's drc on every cell. Not built yet: the routed block, whose top row is upright.
+   * - 2
+     - A p strip ending at 3.865 um puts its poly end cap at 3.995 um, 0.15 um from the poly of the flipped row above (poly.2, 0.21 um, both decks).
+     - serious
+     - Same as 1.
+     - ``tests/test_rules.py`` (the end cap against the VPWR edge) and the stick-diagram check.
+   * - 3
+     - With a 1.5 um pfet, the inverter's drain strap reaches 3.79 um, 0.015 um from the VPWR li1 rail (li.3, 0.17 um).
+     - serious
+     - Contacts of any net other than VPWR stay at or below 3.555 um in the p band, and at or above 0.515 um in the n band.
+     - ``tests/test_cells.py`` and signoff's drc on every cell.
+   * - 4
+     - The stick-diagram check leaves out the rail li1 and the outer end caps, so it passes latches that would short internal nets to VPWR.
+     - serious
+     - The check includes the rails and the outer end caps, and both diagrams are proved again.
+     - ``tests/test_sticks.py``.
+   * - 5
+     - The tap cell's psdm lies 0.38 um below its outline.
+     - not a fault
+     - The tap cell has no area row, and that psdm keeps the p-tap enclosed in a block's bottom row, where no row lies below. The template page says so.
+     - none needed
+
+Review of the repair
+--------------------
+
+The repair as drawn was reviewed by one reviewer who had the requirements of the template and the change (the tap implants, the contact lines, the stick check, the full-band pfet and the corner array). The reviewer built cases in a copy and ran the kit's KLayout deck and Magic's full rules on each, and netgen on two of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A pfet of W = 1.375 um drawn by the device template without a contact window puts its top drain contact at 3.475 to 3.645 um, and its li1 0.08 um from the VPWR rail li1. Both decks report li.3 on the inverter beside a tap.
+     - moderate
+     - The device template takes a contact window for each terminal, and the inverter keeps its drain contacts at or below 3.555 um.
+     - ``tests/test_devices.py`` (a window just large enough for one contact and one 0.005 um smaller) and ``tests/test_cells.py``.
+   * - 2
+     - A logic cell at the very end of a row, with no tap or fill cell beyond it, leaves its p diffusion 0.185 um inside the nwell's side edge against Magic's 0.33 um (diff/tap.17).
+     - serious
+     - Every row must begin and end with a tap or fill cell, whose nwell encloses nothing closer than 0.33 um to the side.
+     - Not built yet: the block flow's end cells and signoff's routed check (row ``brief:case:row_ends``).
+
+The cases that held were: signoff's drc, abutment and lvs on the change; tap cells stacked in three to five rows at every site offset from -3 to +3, with taps at the top and bottom rows of the stack; the same with the new inverter and with fill_1; 13 random arrays of one to nine rows, with random flips, taps at the row ends and the new inverter in seven of them; two random arrays of seven and six rows through netgen; and the new inverter in a block's top row beside a tap and beside a mirrored inverter. None of these placements, which include partial overlaps that the corner array does not place, gave a violation.

@@ -240,6 +240,10 @@ def template_page(rules=None):
         "above at a single corner, with psdm in the other two quarters, and the kit's KLayout deck flags such a "
         "corner as an implant width and spacing fault.",
         "",
+        f"Every row begins and ends with a tap or fill cell. A logic cell may draw p diffusion as close as "
+        f"{n(bands.edge_clearance)} um to its side edge, and at the end of a row nothing continues the nwell "
+        "beyond it, so Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) would fail.",
+        "",
         f"Contacts of a net other than the rail's stay at or above {n(bands.contact_n_bottom)} um in the n band "
         f"and at or below {n(bands.contact_p_top)} um in the p band, so that their li1 keeps the li1 spacing from "
         "the rail li1. A p device that fills the p band still takes its rail contacts up to the top of the band.",
