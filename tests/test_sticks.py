@@ -225,6 +225,14 @@ def test_gate_contact_keeps_its_spacing_to_diffusion():
 
 # Rail edges
 
+def past_limit(entry, band, inside, past):
+    """The problems of a diagram with the rules just past a limit, once it passes just inside it."""
+    print(f"{band} band inside: {inside}")
+    assert problems_of(entry, edit_rules(**inside)) == []
+    print(f"{band} band past: {past}")
+    return problems_of(entry, edit_rules(**past))
+
+
 # Lower the n band and widen its strip, so that the contact line and not the diffusion sets the lowest Y contact
 @pytest.mark.parametrize("band, inside, past, message", [
     ("p", {"contact_p_top": 3.555}, {"contact_p_top": 3.56},
@@ -234,10 +242,7 @@ def test_gate_contact_keeps_its_spacing_to_diffusion():
 ], ids=["p", "n"])
 def test_contacts_keep_li1_spacing_to_the_rail(band, inside, past, message):
     entry = edit_strips(case("inverter"), "n", w=0.75)
-    print(f"{band} band inside: {inside}")
-    assert problems_of(entry, edit_rules(**inside)) == []
-    print(f"{band} band past: {past}")
-    assert message in problems_of(entry, edit_rules(**past))
+    assert message in past_limit(entry, band, inside, past)
 
 
 # Widen the n strip, so that its Y contact still fits above the contact line when the band is lowered
@@ -249,10 +254,7 @@ def test_contacts_keep_li1_spacing_to_the_rail(band, inside, past, message):
 ], ids=["n", "p"])
 def test_outer_end_cap_keeps_half_the_poly_spacing_to_the_edge(band, inside, past, message):
     entry = edit_strips(case("inverter"), "n", w=0.75)
-    print(f"{band} band inside: {inside}")
-    assert problems_of(entry, edit_rules(**inside)) == []
-    print(f"{band} band past: {past}")
-    problems = problems_of(entry, edit_rules(**past))
+    problems = past_limit(entry, band, inside, past)
     assert message in problems
     assert not any(p.startswith("outer end cap") and p != message for p in problems)
 
@@ -265,10 +267,7 @@ def test_outer_end_cap_keeps_half_the_poly_spacing_to_the_edge(band, inside, pas
 ], ids=["n", "p"])
 def test_strip_too_short_for_a_contact_is_refused(band, inside, past, message):
     entry = edit_strips(case("inverter"), w=0.42)
-    print(f"{band} band inside: {inside}")
-    assert problems_of(entry, edit_rules(**inside)) == []
-    print(f"{band} band past: {past}")
-    assert message in problems_of(entry, edit_rules(**past))
+    assert message in past_limit(entry, band, inside, past)
 
 
 # Channel and pins
