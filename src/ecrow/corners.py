@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -176,10 +177,10 @@ def reference(cell, place, site_width, height):
     if kind == "N":
         return gdstk.Reference(cell, (x, y))
     if kind == "FN":
-        return gdstk.Reference(cell, (x + width, y), rotation=3.141592653589793, x_reflection=True)
+        return gdstk.Reference(cell, (x + width, y), rotation=math.pi, x_reflection=True)
     if kind == "FS":
         return gdstk.Reference(cell, (x, y + height), x_reflection=True)
-    return gdstk.Reference(cell, (x + width, y + height), rotation=3.141592653589793)
+    return gdstk.Reference(cell, (x + width, y + height), rotation=math.pi)
 
 
 def write_gds(array, path):
