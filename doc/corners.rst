@@ -23,24 +23,23 @@ Offsets that coincide, as the two edge-aligned ones do for cells of equal width,
 Array
 -----
 
-Tiles of one rail are laid side by side in a band of two rows, 24 tiles a band. Rows alternate upright and flipped from the bottom, VPWR and VGND bands alternate, and a row of fill and taps lies between two bands. Every row is filled end to end and holds a tap cell at least every 48 sites (23.04 um), within the tap pitch of the template. The rail labels in the top cell name every rail VGND or VPWR, and the configuration marks both nets as joined, because the rails of different rows are joined only at the level above.
+Tiles of one rail are laid side by side in a band of two rows, 24 tiles a band. Rows alternate upright and flipped from the bottom, VPWR and VGND bands alternate, and a row of fill and taps lies between two bands. Every row is filled end to end and holds tap cells no more than 49 sites (23.52 um) apart, within the 28 um tap pitch of the template. The rail labels in the top cell name every rail VGND or VPWR, and the configuration marks both nets as joined, because the rails of different rows are joined only at the level above.
 
 With the four cells of Release 2 drawn so far the array holds 464 tiles in 59 rows, 120 um by 240 um.
 
 Results
 -------
 
-=====================================================  ====================================================================
-Run                                                    Result
-=====================================================  ====================================================================
-``signoff run signoff/ecrow.toml`` on commit f42cd94   drc and lvs pass on ``ecrow_corners`` (480 devices)
-The same run on a copy with the tap cell as landed     drc fails, KLayout reports nsdm.1, nsdm.2, psdm.1 and psdm.2 (54 each)
-                                                       at the tap corners across VPWR
-=====================================================  ====================================================================
+===============================================  =====================================================================================================
+Run                                              Result
+===============================================  =====================================================================================================
+``.ci/run`` on a clean clone of commit fb05e12   drc, lvs and pex pass on ``ecrow_corners`` (480 devices)
+signoff's drc with this array on commit 7943ec8  drc fails, KLayout reports nsdm.1, nsdm.2, psdm.1 and psdm.2 (54 each) at the tap corners across VPWR
+===============================================  =====================================================================================================
 
 The second row is kept as the fault ``tap_nsdm_at_vpwr`` in ``signoff/ecrow.toml``. Its patch draws the tap cell's nsdm up to the VPWR edge again, and signoff's faults check requires the drc check on the array to fail.
 
 Limits
 ------
 
-The array places the pairs only at the offsets where their side edges meet. Partial overlaps at other site offsets across a rail are not in the array. Across a rail the template keeps every cell alike (the rail stripes, psdm along VPWR, hvntm, the end caps 0.105 um from the edge and the contact lines), and signoff's abutment check samples cells above one another. Only the pairs of the array itself are judged in full.
+The array places the pairs only at the offsets where their side edges meet. Partial overlaps at other site offsets across a rail are not in the array. Across a rail the template keeps every cell alike (the rail stripes, psdm along VPWR, hvntm, the end caps 0.105 um from the edge and the contact lines), and signoff's abutment check samples cells above one another. Only the pairs of the array itself are judged in full. The review of the template repair (`design_review.rst <design_review.rst>`_) placed tap cells, fill and the inverter in stacked rows at every offset from -3 to +3 sites and in random arrays, and found no violation in either deck. Those placements are not part of CI.

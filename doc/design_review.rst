@@ -131,7 +131,7 @@ These three cases were found by placing, measuring and reviewing the first row c
      - The pfet fills the p band (W = 1.375 um) with its drain contacts at or below 3.555 um. A sweep of the nfet from 0.6 to 1.07 um with that pfet found no width better on both edges, so the nfet stays 0.75 um.
      - ``tests/test_cells.py`` holds every contact to its line and the pfet to the band. ``make bench-inv_1`` measures both delays on the extracted and the schematic netlist (table below), and ``tests/test_bench.py`` runs it on the schematic.
 
-The inverter's delays, from ``make bench-inv_1`` on this change and on the commit before it (db0dee7), are:
+The inverter's delays, from ``make bench-inv_1`` on commit 1c861b7 (pfet 1.375 um) and with its netlist variables pointed at a build of commit db0dee7 (pfet 1.25 um), are:
 
 =============  ===========  =========  =========
 Pfet W (um)    Netlist      Rise (ps)  Fall (ps)
