@@ -33,7 +33,7 @@ Results
 ===============================================  =====================================================================================================
 Run                                              Result
 ===============================================  =====================================================================================================
-``.ci/run`` on a clean clone of commit fb05e12   drc, lvs and pex pass on ``ecrow_corners`` (480 devices)
+``.ci/run`` on a clean clone of commit a27112e   drc, lvs and pex pass on ``ecrow_corners`` (480 devices)
 signoff's drc with this array on commit 7943ec8  drc fails, KLayout reports nsdm.1, nsdm.2, psdm.1 and psdm.2 (54 each) at the tap corners across VPWR
 ===============================================  =====================================================================================================
 
