@@ -3,7 +3,7 @@
 import gdstk
 import pytest
 
-from ecrow import cells, devices, gds, layers
+from ecrow import cells, devices, gds, layers, row
 from ecrow import rules as table
 from ecrow.rules import nm
 
@@ -156,6 +156,21 @@ def test_inverter_pfet_fills_the_p_band(drawn):
     print(f"inv_1 pfet: {len(source)} source and {len(drain)} drain contacts, {fit} fit")
     assert len(source) == fit == 4
     assert len(drain) == 3
+
+
+@pytest.mark.parametrize("band, bottom, window", [
+    ("p", 2.365, (None, 1.19)),
+    ("p", 2.37, (None, 1.185)),
+    ("n", 0.945, (-0.43, None)),
+    ("n", 0.51, (0.005, None)),
+])
+def test_signal_window_follows_the_contact_lines(band, bottom, window):
+    assert row.signal_window(band, bottom) == window
+
+
+def test_signal_window_of_an_unknown_band_fails():
+    with pytest.raises(ValueError, match="neither n nor p"):
+        row.signal_window("q", 1.0)
 
 
 def test_fill_has_no_device(drawn):

@@ -210,6 +210,12 @@ def template_page(rules=None):
     lines += ["All lengths are in um, and every y is measured from the bottom edge of the cell. The numbers are read "
               "from the rule table of the package.", ""]
     lines += grid(["Item", "Value"], template_rows(rules))
+    lines += [
+        "The contact lines hold the li1 over every contact of a net other than the rail's at the li1 spacing "
+        "from the rail li1. A device may still fill its band, as the inverter's pfet does. Its rail contacts "
+        "then run to the edge of the band, and its other contacts stop at the line.",
+        "",
+    ]
 
     # Explain the tap cell
     taps, implants, bands = rules.taps, rules.implants, rules.bands
@@ -243,10 +249,6 @@ def template_page(rules=None):
         f"Every row begins and ends with a tap or fill cell. A logic cell may draw p diffusion as close as "
         f"{n(bands.edge_clearance)} um to its side edge, and at the end of a row nothing continues the nwell "
         "beyond it, so Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) would fail.",
-        "",
-        f"Contacts of a net other than the rail's stay at or above {n(bands.contact_n_bottom)} um in the n band "
-        f"and at or below {n(bands.contact_p_top)} um in the p band, so that their li1 keeps the li1 spacing from "
-        "the rail li1. A p device that fills the p band still takes its rail contacts up to the top of the band.",
         "",
     ]
 

@@ -50,6 +50,16 @@ def frame(sites, tap=False):
     return shapes
 
 
+def signal_window(band, bottom):
+    """Contact window, in um above a device's diffusion bottom, for its contacts of a net other than the rail's."""
+    bands = table.load().bands
+    if band == "n":
+        return (round(bands.contact_n_bottom - bottom, 3), None)
+    if band == "p":
+        return (None, round(bands.contact_p_top - bottom, 3))
+    raise ValueError(f"band {band!r} is neither n nor p")
+
+
 def pin_bar(shapes, name, index, bottom=None, top=None):
     """A signal pin: an li1 bar on a track, drawn and marked as the pin."""
     rules = table.load()

@@ -25,8 +25,8 @@ def layout():
     # VPWR; the source contacts join the rail and take the full row.
     gap = bands.pdiff_bottom - bands.ndiff_top
     nfet_bottom = bands.ndiff_top - NFET_W
-    nfet_drain = (round(bands.contact_n_bottom - nfet_bottom, 3), None)
-    pfet_drain = (None, round(bands.contact_p_top - bands.pdiff_bottom, 3))
+    nfet_drain = row.signal_window("n", nfet_bottom)
+    pfet_drain = row.signal_window("p", bands.pdiff_bottom)
 
     # Place the devices, centred, sources on the left
     nfet = templates["nfet"].generate(name="MN", params={"w": NFET_W, "l": L, "gate_side": "top", "reach": gap,
