@@ -39,7 +39,7 @@ def test_width_is_whole_sites(drawn, name):
     assert table.sites(RULES, (x1 - x0) / 1000) == cells.module(name).SITES
 
 
-@pytest.mark.parametrize("name", ["ecrow__inv_1", "ecrow__fill_1", "ecrow__fill_2"])
+@pytest.mark.parametrize("name", ["ecrow__inv_1", "ecrow__conb_1", "ecrow__fill_1", "ecrow__fill_2"])
 def test_nothing_outside_the_outline(drawn, name):
     (_, _, width, _), = boxes(drawn[name], "prBoundary")
     (bx0, by0), (bx1, by1) = drawn[name].bounding_box()
@@ -55,18 +55,20 @@ def test_rails_are_labelled_pins(drawn, name):
     assert len(boxes(drawn[name], "met1", "pin")) == 2
 
 
-def test_inverter_pins_on_distinct_tracks(drawn):
-    pins = boxes(drawn["ecrow__inv_1"], "li1", "pin")
+@pytest.mark.parametrize("name", ["ecrow__inv_1", "ecrow__conb_1"])
+def test_pins_on_distinct_tracks(drawn, name):
+    pins = boxes(drawn[name], "li1", "pin")
     centres = sorted((x0 + x1) // 2 for x0, _, x1, _ in pins)
     pitch, offset = nm(RULES.tracks.li1.pitch), nm(RULES.tracks.li1.offset)
     assert all((centre - offset) % pitch == 0 for centre in centres)
     assert all(b - a >= nm(RULES.pins.min_pitch) for a, b in zip(centres, centres[1:]))
     assert all(x1 - x0 >= nm(RULES.pins.min_width) for x0, _, x1, _ in pins)
-    print(f"inv_1 pins at x = {centres} nm")
+    print(f"{name} pins at x = {centres} nm")
 
 
-def test_inverter_devices_in_their_bands(drawn):
-    cell = drawn["ecrow__inv_1"]
+@pytest.mark.parametrize("name", ["ecrow__inv_1", "ecrow__conb_1"])
+def test_devices_in_their_bands(drawn, name):
+    cell = drawn[name]
     nwell = nm(RULES.wells.nwell_bottom)
     for x0, y0, x1, y1 in boxes(cell, "diff"):
         if y1 <= nwell:
@@ -136,7 +138,7 @@ def test_signal_contacts_inside_contact_lines(drawn, name):
             assert contact[1] >= n_bottom, f"{name}: n-band contact at {contact} reaches below {n_bottom}"
             checked["n"] += 1
     print(f"{name}: {checked['n']} n-band and {checked['p']} p-band signal contacts inside the contact lines")
-    if name == "ecrow__inv_1":
+    if name in ("ecrow__inv_1", "ecrow__conb_1"):
         assert checked["n"] and checked["p"]
 
 
@@ -156,6 +158,19 @@ def test_inverter_pfet_fills_the_p_band(drawn):
     print(f"inv_1 pfet: {len(source)} source and {len(drain)} drain contacts, {fit} fit")
     assert len(source) == fit == 4
     assert len(drain) == 3
+
+
+def test_tie_cell_gates_hang_on_its_pins(drawn):
+    cell = drawn["ecrow__conb_1"]
+    rail = rail_of(cell)
+    diffusion = boxes(cell, "diff")
+    pins = boxes(cell, "li1", "pin")
+    gates = [box for box in boxes(cell, "licon1") if not any(inside(box, strip) for strip in diffusion)]
+    print(f"conb_1 gate contacts at {gates}")
+    assert len(gates) == 2
+    for contact in gates:
+        assert rail(contact) is None
+        assert sum(inside(contact, pin) for pin in pins) == 1
 
 
 @pytest.mark.parametrize("band, bottom, window", [

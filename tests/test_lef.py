@@ -199,7 +199,8 @@ def test_inv_1_antenna_hand_count(tmp_path):
 
 # Size
 
-@pytest.mark.parametrize("name, size", [("ecrow__inv_1", "1.440 BY 4.070"), ("ecrow__tap_1", "0.960 BY 4.070")])
+@pytest.mark.parametrize("name, size", [("ecrow__inv_1", "1.440 BY 4.070"), ("ecrow__conb_1", "2.400 BY 4.070"),
+                                        ("ecrow__tap_1", "0.960 BY 4.070")])
 def test_size_is_the_boundary(name, size, tmp_path):
     path = built_cell(name, tmp_path)
     macro = parse(lef.write(name, path, tmp_path / "lef").read_text())
