@@ -39,6 +39,7 @@ The Python packages are laygo2 0.6.9, PyYAML and matplotlib (laygo2 imports both
 | Cell | Function | Pins | Sites |
 |---|---|---|---|
 | `ecrow__inv_1` | Y = !A | A, Y | 3 |
+| `ecrow__conb_1` | HI = 1, LO = 0 | HI, LO | 5 |
 | `ecrow__tap_1` | well taps, no logic | none | 2 |
 | `ecrow__fill_1` | fill | none | 1 |
 | `ecrow__fill_2` | fill | none | 2 |
@@ -49,7 +50,7 @@ The corner array `ecrow_corners` places every cell against every cell across bot
 
 The GDS is the sign-off view of a row cell. The .mag view is the layout as Magic reads it, for viewing and editing in Magic. When Magic writes it out again, it grows the implants, hvi and hvntm back around each device, in place of the full-width stripes that let cells abut, so a row built from the .mag views fails the hvi, hvntm and implant spacing rules. A signoff run that judged the .mag views in place of the GDS failed its abutment and drc checks on exactly these rules.
 
-LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW under CORE, and OpenROAD discards a whole LEF file that uses another token. The tie cell `ecrow__conb_1`, which drives both levels, will therefore be written as CLASS CORE.
+LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW under CORE, and OpenROAD discards a whole LEF file that uses another token. The tie cell `ecrow__conb_1`, which drives both levels, is therefore written as CLASS CORE.
 
 ## Layout of the repository
 
