@@ -9,9 +9,9 @@ TIMED := bash scripts/timed
 # Run the package from this tree, so that a patched copy builds its own sources
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells extract test signoff check clean bench-inv_1
+.PHONY: all venv cells extract lib verilog test signoff check clean bench-inv_1
 
-all: extract
+all: verilog
 
 # Set up the virtual environment
 $(VENV)/.installed: pyproject.toml
@@ -31,6 +31,16 @@ cells: venv
 # Extract the netlists that characterisation and signoff simulate
 extract: cells
 	$(TIMED) extract signoff extract signoff/ecrow.toml
+
+# Characterise every cell at both corners on the extracted netlists
+# JOBS caps the ngspice processes that run at once (default: the cores this make may use).
+JOBS ?=
+lib: extract
+	$(TIMED) lib $(PYTHON) -m ecrow.characterise --lef $(BUILD)/lef --out $(BUILD)/lib $(if $(JOBS),--jobs $(JOBS))
+
+# Write the Verilog views with their specify delays from the typical Liberty
+verilog: lib
+	$(TIMED) verilog $(PYTHON) -m ecrow.verilog --lib $(BUILD)/lib/ecrow__tt_025C_3v30.lib --out $(BUILD)/verilog
 
 # Measure the inverter's delays on its extracted and schematic netlists
 # Point INV_1_EXTRACTED and INV_1_SCHEMATIC at another tree's netlists to bench an earlier drawing.

@@ -8,6 +8,7 @@ NAME = "ecrow__conb_1"
 SITES = 5
 CLASS = "CORE"
 PINS = {"HI": "OUTPUT", "LO": "OUTPUT"}
+FUNCTIONS = {"HI": "1", "LO": "0"}
 NFET_W = 0.42
 PFET_W = 0.64
 L = 0.5

@@ -8,6 +8,7 @@ NAME = "ecrow__inv_1"
 SITES = 3
 CLASS = "CORE"
 PINS = {"A": "INPUT", "Y": "OUTPUT"}
+FUNCTIONS = {"Y": "!A"}
 NFET_W = 0.75
 PFET_W = 1.375
 L = 0.5

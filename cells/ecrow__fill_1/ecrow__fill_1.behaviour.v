@@ -1,0 +1,3 @@
+// ecrow__fill_1 behaviour
+module ecrow__fill_1 ();
+endmodule

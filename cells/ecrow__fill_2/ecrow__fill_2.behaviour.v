@@ -1,0 +1,3 @@
+// ecrow__fill_2 behaviour
+module ecrow__fill_2 ();
+endmodule

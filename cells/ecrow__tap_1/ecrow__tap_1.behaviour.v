@@ -1,0 +1,3 @@
+// ecrow__tap_1 behaviour
+module ecrow__tap_1 ();
+endmodule

@@ -1,0 +1,132 @@
+"""Liberty pin functions."""
+
+import itertools
+import re
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+class FunctionError(Exception):
+    """A pin function that cannot be read."""
+
+
+def _tokens(text):
+    tokens, position = [], 0
+    text = text.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        name, constant, symbol = match.groups()
+        if symbol is not None and symbol not in "!&|^()'*+":
+            raise FunctionError(f"function {text!r}: unexpected {symbol!r}")
+        tokens.append(("name", name) if name else ("constant", int(constant)) if constant else ("symbol", symbol))
+        position = match.end()
+    return tokens
+
+
+class Function:
+    """A Boolean function in Liberty's syntax: ! ' & * | + ^ and parentheses."""
+
+    def __init__(self, text):
+        self.text = text
+        self.tokens = _tokens(text)
+        if not self.tokens:
+            raise FunctionError(f"function {text!r} is empty")
+        self.position = 0
+        self.tree = self._either()
+        if self.position != len(self.tokens):
+            raise FunctionError(f"function {text!r}: cannot read past {self.tokens[self.position][1]!r}")
+        self.inputs = sorted(self._names(self.tree))
+
+    # Parse by precedence: | and +, then ^, then & and *, then ! and '
+    def _peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def _take(self):
+        token = self._peek()
+        self.position += 1
+        return token
+
+    def _either(self):
+        node = self._exclusive()
+        while self._peek() in (("symbol", "|"), ("symbol", "+")):
+            self._take()
+            node = ("or", node, self._exclusive())
+        return node
+
+    def _exclusive(self):
+        node = self._both()
+        while self._peek() == ("symbol", "^"):
+            self._take()
+            node = ("xor", node, self._both())
+        return node
+
+    def _both(self):
+        node = self._single()
+        while self._peek() in (("symbol", "&"), ("symbol", "*")):
+            self._take()
+            node = ("and", node, self._single())
+        return node
+
+    def _single(self):
+        kind, value = self._take()
+        if (kind, value) == ("symbol", "!"):
+            node = ("not", self._single())
+        elif (kind, value) == ("symbol", "("):
+            node = self._either()
+            if self._take() != ("symbol", ")"):
+                raise FunctionError(f"function {self.text!r}: a parenthesis is not closed")
+        elif kind == "name":
+            node = ("name", value)
+        elif kind == "constant":
+            node = ("constant", value)
+        else:
+            raise FunctionError(f"function {self.text!r}: unexpected {value!r}")
+        while self._peek() == ("symbol", "'"):
+            self._take()
+            node = ("not", node)
+        return node
+
+    def _names(self, node):
+        if node[0] == "name":
+            return {node[1]}
+        if node[0] == "constant":
+            return set()
+        return set().union(*(self._names(child) for child in node[1:]))
+
+    def value(self, state):
+        """The output for a dict of input levels (0 or 1)."""
+        def evaluate(node):
+            kind = node[0]
+            if kind == "name":
+                if node[1] not in state:
+                    raise FunctionError(f"function {self.text!r}: no level for {node[1]}")
+                return int(state[node[1]])
+            if kind == "constant":
+                return node[1]
+            if kind == "not":
+                return 1 - evaluate(node[1])
+            left, right = evaluate(node[1]), evaluate(node[2])
+            return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+        return evaluate(self.tree)
+
+
+def states(names):
+    """Every assignment of levels to some inputs, in counting order."""
+    names = list(names)
+    return [dict(zip(names, levels)) for levels in itertools.product((0, 1), repeat=len(names))]
+
+
+def sense(function, pin, others):
+    """The timing sense of pin on the function and the side states that let the pin switch the output."""
+    rising, falling, sides = False, False, []
+    for side in states(others):
+        low, high = function.value({**side, pin: 0}), function.value({**side, pin: 1})
+        if low != high:
+            sides.append(side)
+            rising |= high > low
+            falling |= high < low
+    if not sides:
+        return None, []
+    if rising and falling:
+        return "non_unate", sides
+    return ("positive_unate" if rising else "negative_unate"), sides

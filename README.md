@@ -6,11 +6,11 @@ ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package 
 
 | Command | What it does |
 |---|---|
-| `make` | sets up `.venv`, draws every cell (`build/gds`, `build/mag`, `build/lef`) and the corner array (`build/corners`), and writes the extracted netlists (`build/extracted`) |
+| `make` | sets up `.venv`, draws every cell (`build/gds`, `build/mag`, `build/lef`) and the corner array (`build/corners`), writes the extracted netlists (`build/extracted`), characterises every cell at both corners (`build/lib`) and writes the Verilog views (`build/verilog`) |
 | `make check` | does the same, then runs the unit tests and `signoff run signoff/ecrow.toml` |
 | `make bench-inv_1` | does what `make` does, then measures the rise and fall delays of `ecrow__inv_1` on its extracted and its schematic netlist (`build/bench/inv_1`) |
 
-All three commands do all of the set-up on a fresh machine. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
+All three commands do all of the set-up on a fresh machine. The characterisation runs one ngspice process for each job, as many at once as the cores that make may use; set `JOBS` to run fewer. `doc/characterisation.rst` describes the method. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
 
 The inverter bench drives A with straight 0.12 ns ramps (0.072 ns from 20 to 80 %), loads Y with 10 fF and measures both delays at 50 % at tt, 3.3 V and 25 C, with the kit's combined models, on one thread and at a fixed 2 ps step. You can bench another tree's drawing by pointing `INV_1_EXTRACTED` and `INV_1_SCHEMATIC` at its netlists and `INV_1_BENCH` at a folder of its own. The schematic has no junction areas and no wiring, so it runs about 10 ps faster on both edges than the extracted netlist.
 
@@ -28,7 +28,8 @@ The specification is `signoff/ecrow.limits.toml`, a locked copy that must not be
 | Magic | the .mag view, extraction and DRC (through signoff) |
 | Netgen | LVS (through signoff) |
 | KLayout | the kit's DRC deck (through signoff) and GDS reading in the LEF writer |
-| ngspice | simulation (through signoff) |
+| ngspice | characterisation, the benches and simulation in signoff |
+| OpenSTA, Yosys | reading the Liberty files (through signoff) |
 | signoff | the sign-off of the library |
 | SKY130 kit | `$PDK_ROOT/sky130A` must hold the kit; Magic gets its rc file from there by path |
 
@@ -57,9 +58,12 @@ LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW u
 | Path | Content |
 |---|---|
 | `src/ecrow/rules.toml` | the template's rule table |
-| `src/ecrow/` | rule reader, devices, row frame, GDS and LEF writers, corner array |
+| `src/ecrow/` | rule reader, devices, row frame, GDS and LEF writers, corner array, characteriser and Verilog writer |
 | `src/ecrow/cells/` | the layout source of each cell |
 | `cells/NAME/NAME.cdl` | hand-written schematics |
+| `cells/NAME/NAME.behaviour.v` | hand-written Verilog behaviour, without delays |
+| `lib/` | committed Liberty files at both corners, written by `ecrow.characterise` |
+| `verilog/` | committed Verilog views with their `specify` delays, written by `ecrow.verilog` |
 | `lef/` | committed LEF abstracts and the site, written by `ecrow.lef` |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `doc/` | user guide |
