@@ -88,7 +88,7 @@ Verilog
 Checks against a second simulation
 ----------------------------------
 
-The unit tests compare the typical Liberty of ``ecrow__inv_1`` with a separate ngspice deck (``tests/cases/characterise/inv_1_point.sp``) that has its own sources and longer edge windows. The figures below are from that deck run by ``tests/test_characterise.py`` on commit ``5832ccd`` plus this page's change, on the netlist of ``make`` in the same tree.
+The unit tests compare the typical Liberty of ``ecrow__inv_1`` with a separate ngspice deck (``tests/cases/characterise/inv_1_point.sp``) that has its own sources and longer edge windows. The figures below are printed by ``pytest -s tests/test_characterise.py`` in a clean clone of commit ``13c4e25`` after its ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +109,10 @@ The unit tests compare the typical Liberty of ``ecrow__inv_1`` with a separate n
      - 0.3 ns, 9.4 fF
      - 0.04457 pJ
      - 0.14694 pJ less 0.10237 pJ (9.4 fF x 3.3 V x 3.3 V) = 0.04458 pJ
+   * - fall_power
+     - 0.3 ns, 9.4 fF
+     - -0.00702 pJ
+     - -0.00702 pJ
    * - rise_capacitance of A
      - 0.12 ns, 0.5 fF
      - 4.560 fF

@@ -25,7 +25,7 @@ Array
 
 Tiles of one rail are laid side by side in a band of two rows, 24 tiles a band. Rows alternate upright and flipped from the bottom, VPWR and VGND bands alternate, and a row of fill and taps lies between two bands. Every row is filled end to end and holds tap cells no more than 49 sites (23.52 um) apart, within the 28 um tap pitch of the template. The rail labels in the top cell name every rail VGND or VPWR, and the configuration marks both nets as joined, because the rails of different rows are joined only at the level above.
 
-With the five cells of Release 2 drawn so far the array holds 744 tiles in 95 rows, 155 um by 387 um.
+With the five cells of Release 2 drawn so far (run of commit 13c4e25) the array holds 744 tiles in 95 rows, 155 um by 387 um.
 
 Results
 -------
@@ -33,7 +33,7 @@ Results
 ===============================================  =====================================================================================================
 Run                                              Result
 ===============================================  =====================================================================================================
-``.ci/run`` on a clean clone of commit a27112e   drc, lvs and pex pass on ``ecrow_corners`` (480 devices)
+``.ci/run`` on a clean clone of commit 13c4e25   drc, lvs and pex pass on ``ecrow_corners`` (744 tiles, 1216 devices)
 signoff's drc with this array on commit 7943ec8  drc fails, KLayout reports nsdm.1, nsdm.2, psdm.1 and psdm.2 (54 each) at the tap corners across VPWR
 ===============================================  =====================================================================================================
 

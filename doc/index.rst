@@ -12,6 +12,8 @@ ecrow is a library of thick-oxide devices and 3.3 V row cells for SKY130. Every 
      - the row template, its rule table and the stick diagrams of the two latches
    * - `characterisation.rst <characterisation.rst>`_
      - the characterisation method, the output limits and the Verilog views
+   * - `budget.rst <budget.rst>`_
+     - the CI budget, measured on 8 and on 2 cores
    * - `corners.rst <corners.rst>`_
      - the corner array, which places every cell against every cell across a shared rail
    * - `design_review.rst <design_review.rst>`_
