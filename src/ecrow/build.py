@@ -49,9 +49,8 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="cells (default: all)")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    unknown = [name for name in args.names if name not in cells.NAMES]
-    if unknown:
-        print(f"build: no cell named {', '.join(unknown)}; the cells are {', '.join(cells.NAMES)}", file=sys.stderr)
+    if refused := cells.unknown(args.names):
+        print(f"build: {refused}", file=sys.stderr)
         return 1
     for name in args.names or cells.NAMES:
         path = gds.write(cells.layout(name), out / "gds" / f"{name}.gds", name)

@@ -268,7 +268,6 @@ def capacitance_job(cell, corner, grid, step):
     job = Job(cell, corner, "capacitance", [], [], [], grid)
     job.loads = {name: f"{load:.6g}p" for name in cell.outputs}
     job.params = {"ramp": ramp * 1e-9, "t1": t1 * 1e-9, "t2": t2 * 1e-9}
-    job.params.update({f"level_{name.lower()}": 0.0 for name in cell.inputs})
 
     # Drive every input from a ramp, and hold all but the one measured low through its parameters
     job.sources = [f"V{name} {name} 0 PWL(0 0 {{t1}} 0 {{t1+ramp}} {{vdd*on_{name.lower()}}} {{t2}} "
@@ -318,11 +317,11 @@ def jobs(cell, corner, grid, step):
 # Runs
 def parse(job, text):
     """The job's results by name, all of them or an error that names the point."""
-    index = {name: k for k, name in enumerate(job.wanted)}
+    wanted = set(job.wanted)
     found = {}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
-        if not match or match.group(1) not in index:
+        if not match or match.group(1) not in wanted:
             continue
         name = match.group(1)
         point = int(name.rsplit("_", 1)[1])
@@ -502,9 +501,8 @@ def main(argv=None):
     try:
         if args.jobs < 1:
             raise CharacteriseError(f"--jobs {args.jobs} is not a count of processes")
-        unknown = [name for name in args.names if name not in cells.NAMES]
-        if unknown:
-            raise CharacteriseError(f"no cell named {', '.join(unknown)}; the cells are {', '.join(cells.NAMES)}")
+        if refused := cells.unknown(args.names):
+            raise CharacteriseError(refused)
         if not shutil.which("ngspice"):
             raise CharacteriseError("ngspice is not on PATH")
         root = os.environ.get("PDK_ROOT")

@@ -60,6 +60,15 @@ def signal_window(band, bottom):
     raise ValueError(f"band {band!r} is neither n nor p")
 
 
+def gate_contact(shapes, centre):
+    """Poly contact and npc of a gate in the gate contact row, centred at x = centre (nm)."""
+    rules = table.load()
+    licon, npc = nm(rules.draw.licon), nm(rules.draw.npc_enclosure)
+    bottom = nm(rules.bands.gate_contact_bottom)
+    shapes.add("licon1", centre - licon // 2, bottom, centre + licon // 2, bottom + licon)
+    shapes.add("npc", centre - licon // 2 - npc, bottom - npc, centre + licon // 2 + npc, bottom + licon + npc)
+
+
 def pin_bar(shapes, name, index, bottom=None, top=None):
     """A signal pin: an li1 bar on a track, drawn and marked as the pin."""
     rules = table.load()

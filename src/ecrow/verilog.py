@@ -83,9 +83,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        unknown = [name for name in args.names if name not in cells.NAMES]
-        if unknown:
-            raise VerilogError(f"no cell named {', '.join(unknown)}; the cells are {', '.join(cells.NAMES)}")
+        if refused := cells.unknown(args.names):
+            raise VerilogError(refused)
         point = specify_point(table.load())
         try:
             top = liberty.parse(Path(args.lib).read_text())

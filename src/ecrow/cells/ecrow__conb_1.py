@@ -16,16 +16,6 @@ HI_TRACK = 1
 LO_TRACK = 3
 
 
-def gate_contact(shapes, rules, centre):
-    """Poly contact and npc of a gate in the gate contact row, centred at x = centre."""
-    draw = rules.draw
-    licon = nm(draw.licon)
-    bottom = nm(rules.bands.gate_contact_bottom)
-    shapes.add("licon1", centre - licon // 2, bottom, centre + licon // 2, bottom + licon)
-    npc = nm(draw.npc_enclosure)
-    shapes.add("npc", centre - licon // 2 - npc, bottom - npc, centre + licon // 2 + npc, bottom + licon + npc)
-
-
 def strap(shapes, pin_x, pin_half, terminal):
     """li1 from a pin bar across to a drain strap beside it."""
     (x0, y0), (x1, y1) = terminal.xy
@@ -73,8 +63,8 @@ def layout():
     shapes.add("li1", sx0, sy0, sx1, H)
 
     # Contact each gate under the pin of the other device's drain
-    gate_contact(shapes, rules, hi_x)
-    gate_contact(shapes, rules, lo_x)
+    row.gate_contact(shapes, hi_x)
+    row.gate_contact(shapes, lo_x)
 
     # Place the pins on tracks 1 (HI) and 3 (LO) and strap each to its drain
     half = nm(rules.pins.min_width) // 2

@@ -16,7 +16,7 @@ L = 0.5
 
 def layout():
     rules = table.load()
-    draw, bands = rules.draw, rules.bands
+    bands = rules.bands
     shapes = row.frame(SITES)
     H = nm(rules.site.height)
     templates = devices.templates()
@@ -48,12 +48,7 @@ def layout():
 
     # Gate contact in the channel between the bands, under the A pin
     (gx0, _), (gx1, _) = nfet.pins["G"].xy
-    centre = (gx0 + gx1) // 2
-    licon = nm(draw.licon)
-    bottom = nm(bands.gate_contact_bottom)
-    shapes.add("licon1", centre - licon // 2, bottom, centre + licon // 2, bottom + licon)
-    npc = nm(draw.npc_enclosure)
-    shapes.add("npc", centre - licon // 2 - npc, bottom - npc, centre + licon // 2 + npc, bottom + licon + npc)
+    row.gate_contact(shapes, (gx0 + gx1) // 2)
 
     # Pins on tracks 1 (A) and 2 (Y)
     row.pin_bar(shapes, "A", 1)
