@@ -258,3 +258,20 @@ def test_output_limits_follow_their_rule():
     assert float(pin.attributes["max_transition"]) == slews[-1] == 3.5
     assert worst < 3.5
     assert float(pin.attributes["max_capacitance"]) == loads[-1] == 0.16
+
+
+# A positive-unate arc
+
+def test_buffer_output_follows_its_input(tmp_path):
+    from ecrow import function
+    grid = characterise.Grid([0.12], [0.0094], 0, 1.0, 60.0, 0.02, 0.1)
+    cell = characterise.Cell("ecrow_test_buf", 1.0, ["A"], {"X": function.Function("A")}, ["A", "X", "VGND", "VPWR"],
+                             CASES / "characterise" / "buffer.spice")
+    corner = characterise.Corner("tt_025C_3v30", "tt", 3.3, 25)
+    job = characterise.arc_job(cell, corner, grid, "X", "A", "positive_unate", [{}], 0.002)
+    models = Path(os.environ["PDK_ROOT"]) / characterise.MODELS
+    edges = characterise.edge_results(job, characterise.run(job, tmp_path, models))[0]
+    print(edges)
+    assert job.points[0]["edges"] == ("rise", "fall")
+    assert 0.05 < edges["rise"]["delay"] < 1.0 and 0.05 < edges["fall"]["delay"] < 1.0
+    assert edges["rise"]["energy"] > 0
