@@ -234,7 +234,7 @@ def arc_job(cell, corner, grid, output, pin, sense, sides, step):
                 t1 = grid.lead
                 t2, t3 = t1 + edge, t1 + 2 * edge
                 state = ", ".join(f"{name}={level}" for name, level in side.items())
-                job.points.append({"i": i, "j": j, "side": side, "load": load, "edges": (first, second),
+                job.points.append({"i": i, "j": j, "load": load, "edges": (first, second),
                                    "windows": ((t1, t2), (t2, t3)),
                                    "about": f"slew {slew} ns, load {load:g} pF" + (f", {state}" if state else "")})
                 values = {"ramp": ramp * 1e-9, "load": load * 1e-12, "t2": t2 * 1e-9}
