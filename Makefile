@@ -9,7 +9,7 @@ TIMED := bash scripts/timed
 # Run the package from this tree, so that a patched copy builds its own sources
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells extract lib verilog test signoff check clean bench-inv_1
+.PHONY: all venv primitives cells extract lib verilog test signoff check clean bench-inv_1
 
 all: verilog
 
@@ -22,8 +22,12 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
+# Draw the device test cells as GDS and .mag
+primitives: venv
+	$(TIMED) primitives $(PYTHON) -m ecrow.primitives --out $(BUILD)
+
 # Draw every cell, then write GDS, .mag, LEF and the corner array
-cells: venv
+cells: primitives
 	$(TIMED) cells $(PYTHON) -m ecrow.build --out $(BUILD)
 	$(TIMED) lef $(PYTHON) -m ecrow.lef --gds $(BUILD)/gds --out $(BUILD)/lef
 	$(TIMED) corners $(PYTHON) -m ecrow.corners --out $(BUILD)/corners
@@ -56,8 +60,10 @@ bench-inv_1: extract
 test: venv
 	$(TIMED) tests $(PYTHON) -m pytest -v
 
-# Judge the whole library
+# Judge the device test cells on both views, then the whole library
 signoff: all
+	$(TIMED) signoff-primitives signoff run signoff/primitives.toml
+	$(TIMED) signoff-primitives-mag signoff run signoff/primitives.toml -D view=mag
 	$(TIMED) signoff signoff run signoff/ecrow.toml
 
 check: all test signoff

@@ -87,8 +87,8 @@ def test_tap_contact_count():
 
 def test_templates_generate_instances():
     templates = devices.templates()
-    instance = templates["nfet"].generate(name="MN", params={"w": 0.75, "l": 0.5})
+    instance = templates["nfet_core"].generate(name="MN", params={"w": 0.75, "l": 0.5})
     assert set(instance.pins) == {"S", "D", "G"}
     assert instance.native_elements
-    kept = templates["pfet"].generate(name="MP", params={"w": 1.375, "l": 0.5, "windows": {"D": (None, 1.19)}})
+    kept = templates["pfet_core"].generate(name="MP", params={"w": 1.375, "l": 0.5, "windows": {"D": (None, 1.19)}})
     assert kept.pins["D"].xy[1][1] == 1040 + 80

@@ -31,8 +31,12 @@ SCHEMA = {
              "mcon", "mcon_space", "met1_mcon_end", "met1_mcon_side", "diff_space", "diff_gate_overhang",
              "poly_width", "poly_licon_side", "poly_licon_end", "poly_diff_space", "poly_licon_ndiff_space",
              "poly_licon_pdiff_space"],
+    "primitives": ["grid_x", "grid_y", "margin", "tap_margin", "tap_width", "met1_strap", "ring_contact_end", "nwell_enclosure", "well_tap_space",
+                   "via", "via_space", "met1_via_side", "met1_via_end", "met2_via_side", "met2_via_end",
+                   "li1_area", "met1_area", "met2_area"],
     "simulation": ["delay_step", "constraint_step", "bench_step"],
 }
+AREA_KEYS = {"li1_area", "met1_area", "met2_area"}
 
 TEXT_KEYS = {"kit", "name", "direction", "use", "layer", "nfet", "pfet"}
 ROW_TRACKS = 11
@@ -206,12 +210,24 @@ def relations(rules):
     if rules.devices.l_min <= 0 or rules.devices.w_min <= 0:
         problems.append("device limits must be positive")
 
+    # Device placement grid and outlines
+    prim = rules.primitives
+    if abs(2 * prim.grid_x - rules.tracks.met2.pitch) > EPS or abs(2 * prim.grid_y - met1.pitch) > EPS:
+        problems.append("the device placement grid is not half the met2 and met1 pitches")
+    if 2 * prim.margin < draw.diff_space - EPS:
+        problems.append(f"two FET outlines that meet keep {2 * prim.margin:g} um of diffusion spacing, "
+                        f"less than {draw.diff_space}")
+    if prim.tap_margin < prim.margin - EPS:
+        problems.append("a tap keeps less margin to its outline than a FET")
+    if prim.tap_width < draw.licon - EPS:
+        problems.append("a tap is narrower than its contact")
+
     # Manufacturing grid
     for dotted, keys in SCHEMA.items():
         section = _section(vars_of(rules), dotted)
         for key in keys:
             value = section[key]
-            if key in TEXT_KEYS or dotted in ("process", "simulation") or key == "access_min":
+            if key in TEXT_KEYS or key in AREA_KEYS or dotted in ("process", "simulation") or key == "access_min":
                 continue
             if not on_grid(value, grid):
                 problems.append(f"[{dotted}] {key} = {value} is off the {grid} um grid")

@@ -63,6 +63,13 @@ def load_grids():
         vgrid=OneDimGrid(name="site_x", scope=[0, nm(site.width)], elements=[0]),
         hgrid=OneDimGrid(name="site_y", scope=[0, nm(site.height)], elements=[0])))
 
+    # Place devices on half the met2 and met1 pitches
+    prim = rules.primitives
+    library.append(PlacementGrid(
+        name="placement_device",
+        vgrid=OneDimGrid(name="device_x", scope=[0, nm(prim.grid_x)], elements=[0]),
+        hgrid=OneDimGrid(name="device_y", scope=[0, nm(prim.grid_y)], elements=[0])))
+
     # Route li1 pins up and met1 across
     via = mcon_template()
     library.append(RoutingGrid(

@@ -43,10 +43,10 @@ def layout():
     # The device shapes always put S on the left, and the pfet's drain must face the HI pin on its left, so
     # the pfet's S column is wired as its drain and its D column as its source.
     nfet_bottom = round(bands.ndiff_top - NFET_W, 3)
-    nfet = templates["nfet"].generate(name="MN", params={
+    nfet = templates["nfet_core"].generate(name="MN", params={
         "w": NFET_W, "l": L, "gate_side": "top", "reach": nfet_reach,
         "windows": {"D": row.signal_window("n", nfet_bottom)}})
-    pfet = templates["pfet"].generate(name="MP", params={
+    pfet = templates["pfet_core"].generate(name="MP", params={
         "w": PFET_W, "l": L, "gate_side": "bottom", "reach": pfet_reach,
         "windows": {"S": row.signal_window("p", bands.pdiff_bottom)}})
     hi_x, lo_x = table.track_x(rules, HI_TRACK), table.track_x(rules, LO_TRACK)

@@ -30,9 +30,9 @@ def layout():
     pfet_drain = row.signal_window("p", bands.pdiff_bottom)
 
     # Place the devices, centred, sources on the left
-    nfet = templates["nfet"].generate(name="MN", params={"w": NFET_W, "l": L, "gate_side": "top", "reach": gap,
+    nfet = templates["nfet_core"].generate(name="MN", params={"w": NFET_W, "l": L, "gate_side": "top", "reach": gap,
                                                          "windows": {"D": nfet_drain}})
-    pfet = templates["pfet"].generate(name="MP", params={"w": PFET_W, "l": L, "gate_side": "bottom", "reach": gap,
+    pfet = templates["pfet_core"].generate(name="MP", params={"w": PFET_W, "l": L, "gate_side": "bottom", "reach": gap,
                                                          "windows": {"D": pfet_drain}})
     length = nfet.bbox[1][0] - nfet.bbox[0][0]
     left = (SITES * nm(rules.site.width) - length) // 2
