@@ -173,6 +173,12 @@ RELATIONS = [
     ("n_contact_over_band", "bands", "contact_n_bottom", lambda r: r.bands.ndiff_top - r.draw.diff_licon_side - r.draw.licon, 0, G, "no contact fits in the n band"),
     ("p_contact_under_band", "bands", "contact_p_top", lambda r: r.bands.pdiff_bottom + r.draw.diff_licon_side + r.draw.licon, 0, -G, "no contact fits in the p band"),
     ("p_cap_across_vpwr", "draw", "poly_space", lambda r: 2 * (r.site.height - r.bands.pdiff_top - r.draw.poly_endcap), 0, 2 * G, "across VPWR"),
+
+    ("device_grid_wide", "primitives", "grid_x", lambda r: r.tracks.met2.pitch / 2, 0, G, "device placement grid"),
+    ("device_grid_short", "primitives", "grid_y", lambda r: r.tracks.met1.pitch / 2, 0, -G, "device placement grid"),
+    ("fet_margin_narrow", "primitives", "margin", lambda r: r.draw.diff_space / 2, 0, -G, "of diffusion spacing"),
+    ("tap_margin_narrow", "primitives", "tap_margin", lambda r: r.primitives.margin, 0, -G, "less margin"),
+    ("tap_narrow", "primitives", "tap_width", lambda r: r.draw.licon, 0, -G, "narrower than its contact"),
 ]
 
 
@@ -273,7 +279,8 @@ LENGTHS = [
     (section, key)
     for section in headers(TEXT) if section in rules.SCHEMA and section not in GRID_EXEMPT
     for key in keys_of(TEXT, section)
-    if key in rules.SCHEMA[section] and key not in rules.TEXT_KEYS and key not in ("access_min", "max_distance", "max_pitch")
+    if key in rules.SCHEMA[section] and key not in rules.TEXT_KEYS | rules.AREA_KEYS
+    and key not in ("access_min", "max_distance", "max_pitch")
 ]
 
 
@@ -370,3 +377,10 @@ def test_wrong_kind_fails(tmp_path, section, key, value, fragment):
 @pytest.mark.parametrize("value", ["nan", "inf"])
 def test_length_not_finite_fails(tmp_path, value):
     refused(tmp_path, edit("site", "height", value), "height")
+
+
+# Areas are not lengths, so the grid does not hold them
+def test_areas_may_lie_off_the_grid(tmp_path):
+    table = read_text(tmp_path, edit("primitives", "li1_area", "0.0561"))
+    assert table.primitives.li1_area == 0.0561
+    print("li1_area 0.0561 um2 is read although it is no multiple of the grid")

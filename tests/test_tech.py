@@ -9,6 +9,7 @@ def test_grids_follow_the_tracks():
     assert list(routing[0, 0]) == [240, 185]
     assert list(routing[2, 9]) == [1200, 3515]
     assert list(grids["placement_row"][3, 1]) == [1440, 4070]
+    assert list(grids["placement_device"][3, 2]) == [720, 370]
 
 
 def test_route_drops_vias_on_pins():
@@ -19,4 +20,5 @@ def test_route_drops_vias_on_pins():
 
 
 def test_template_library():
-    assert set(tech.load_templates().keys()) == {"nfet", "pfet", "ptap", "ntap", "via_mcon"}
+    assert set(tech.load_templates().keys()) == {"nfet", "pfet", "ptap", "ntap", "guard_ring", "via_stack",
+                                                 "nfet_core", "pfet_core", "via_mcon"}

@@ -410,6 +410,11 @@ def guard_ring(inner_width, inner_height, tap="p"):
     for name, value, pitch in (("inner width", inner_width, prim.grid_x), ("inner height", inner_height, prim.grid_y)):
         if value < pitch - 1e-9 or not table.on_grid(value, pitch):
             raise DeviceError(f"{kind}: {name} {value} um is not a whole number of {pitch} um placement pitches")
+
+        # Refuse a hole in the implant band narrower than the implant spacing
+        if value < prim.implant_space - 1e-9:
+            raise DeviceError(f"{kind}: {name} {value} um leaves the ring's implant a hole narrower than "
+                              f"{prim.implant_space} um")
     gap, width, licon, space = nm(prim.tap_margin), nm(prim.tap_width), nm(draw.licon), nm(draw.licon_space)
     band_x, band_y = ring_band()
     inner = (band_x, band_y, band_x + nm(inner_width), band_y + nm(inner_height))
@@ -417,7 +422,7 @@ def guard_ring(inner_width, inner_height, tap="p"):
     shapes = Shapes()
     shapes.outline = (0, 0, inner[2] + band_x, inner[3] + band_y)
 
-    # Tap ring
+    # Tap ring as four laygo2 rectangles, so the ring needs no gdstk polygon
     shapes.add("tap", x0, y0, x1, y0 + width)
     shapes.add("tap", x0, y1 - width, x1, y1)
     shapes.add("tap", x0, y0 + width, x0 + width, y1 - width)

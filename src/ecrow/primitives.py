@@ -235,6 +235,37 @@ def via_stack_array(name):
     return cell.design()
 
 
+# Templates at the least gaps that doc/devices.rst gives
+
+def placement_cell(name):
+    """Least FETs and taps at the least whole-pitch gaps: three across and four up between substrate
+    templates, four across and five up between a substrate template and one with an nwell."""
+    cell = Cell(name)
+    tap_across, tap_up = size_of(cell, "ptap", {})
+    across, up = size_of(cell, "nfet", {})
+    devices_placed = {}
+
+    # Substrate group, gaps across and up
+    for tap_x in (0, across + 3):
+        cell.port("VSUB", cell.place("ptap", {}, tap_x, 0), "B")
+    devices_placed["N1"] = cell.place("nfet", {}, 0, tap_up)
+    devices_placed["N2"] = cell.place("nfet", {}, across + 3, tap_up)
+    devices_placed["N3"] = cell.place("nfet", {}, 0, tap_up + up + 4)
+
+    # Well templates beside and above it
+    right = 2 * across + 3 + 4
+    cell.port("VN1", cell.place("ntap", {}, right, 0), "B")
+    devices_placed["P1"] = cell.place("pfet", {}, right, tap_up)
+    above = tap_up + 2 * up + 4 + 5
+    devices_placed["P2"] = cell.place("pfet", {}, 0, above)
+    cell.port("VN2", cell.place("ntap", {}, 0, above + up), "B")
+
+    for prefix, device in devices_placed.items():
+        for pin in ("D", "G", "S"):
+            cell.port(f"{pin}{prefix[1]}{'N' if prefix[0] == 'N' else 'P'}", device, pin)
+    return cell.design()
+
+
 CELLS = {
     **{name: (lambda name=name: fet_cell(name)) for name in FETS},
     "ecrow_ptap": lambda: tap_cell("ecrow_ptap", "nfet", "ptap"),
@@ -247,6 +278,7 @@ CELLS = {
     "ecrow_ntap_array": lambda: tap_array("ecrow_ntap_array", "ntap", "pfet"),
     "ecrow_guard_ring_array": lambda: ring_array("ecrow_guard_ring_array"),
     "ecrow_via_stack_array": lambda: via_stack_array("ecrow_via_stack_array"),
+    "ecrow_placement": lambda: placement_cell("ecrow_placement"),
 }
 NAMES = list(CELLS)
 

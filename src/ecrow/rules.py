@@ -32,6 +32,7 @@ SCHEMA = {
              "poly_width", "poly_licon_side", "poly_licon_end", "poly_diff_space", "poly_licon_ndiff_space",
              "poly_licon_pdiff_space"],
     "primitives": ["grid_x", "grid_y", "margin", "tap_margin", "tap_width", "met1_strap", "ring_contact_end", "nwell_enclosure", "well_tap_space",
+                   "implant_space",
                    "via", "via_space", "met1_via_side", "met1_via_end", "met2_via_side", "met2_via_end",
                    "li1_area", "met1_area", "met2_area"],
     "simulation": ["delay_step", "constraint_step", "bench_step"],

@@ -6,8 +6,8 @@ ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package 
 
 | Command | What it does |
 |---|---|
-| `make` | sets up `.venv`, draws every cell (`build/gds`, `build/mag`, `build/lef`) and the corner array (`build/corners`), writes the extracted netlists (`build/extracted`), characterises every cell at both corners (`build/lib`) and writes the Verilog views (`build/verilog`) |
-| `make check` | does the same, then runs the unit tests and `signoff run signoff/ecrow.toml` |
+| `make` | sets up `.venv`, draws the device test cells and every row cell (`build/gds`, `build/mag`, `build/lef`) and the corner array (`build/corners`), writes the extracted netlists (`build/extracted`), characterises every cell at both corners (`build/lib`) and writes the Verilog views (`build/verilog`) |
+| `make check` | does the same, then runs the unit tests, `signoff run signoff/primitives.toml` on the GDS and again with `-D view=mag`, and `signoff run signoff/ecrow.toml` |
 | `make bench-inv_1` | does what `make` does, then measures the rise and fall delays of `ecrow__inv_1` on its extracted and its schematic netlist (`build/bench/inv_1`) |
 
 All three commands do all of the set-up on a fresh machine. The characterisation runs one ngspice process for each job, as many at once as the cores that make may use; set `JOBS` to run fewer. `doc/characterisation.rst` describes the method. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
@@ -47,6 +47,10 @@ The Python packages are laygo2 0.6.9, PyYAML and matplotlib (laygo2 imports both
 
 Every cell has VPWR and VGND on met1 rails. Wells are tied only in `ecrow__tap_1`, so the other cells have no well pins and every row needs a tap cell at least every 28 um. A row is filled end to end with cells, taps and fill.
 
+## Devices
+
+The package's devices (`nfet`, `pfet`, `ntap`, `ptap`, `guard_ring` and `via_stack`) are laygo2 templates that you can place from Python, and `doc/devices.rst` describes them. Each has a tapped test cell and a three by two array in `src/ecrow/primitives.py`, with hand-written schematics in `primitives/`. `signoff/primitives.toml` judges them once with the GDS as layout and once with the .mag that Magic wrote from it, and its bench `benches/primitives_drive.sp` compares each test cell's drive current with the kit's model of the same size at three corners.
+
 The corner array `ecrow_corners` places every cell against every cell across both shared rails, with their side edges meeting at the rail, in all four pairs of orientations. It is signed off with the cells, and `doc/corners.rst` describes it.
 
 The GDS is the sign-off view of a row cell. The .mag view is the layout as Magic reads it, for viewing and editing in Magic. When Magic writes it out again, it grows the implants, hvi and hvntm back around each device, in place of the full-width stripes that let cells abut, so a row built from the .mag views fails the hvi, hvntm and implant spacing rules. A signoff run that judged the .mag views in place of the GDS failed its abutment and drc checks on exactly these rules.
@@ -58,15 +62,16 @@ LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW u
 | Path | Content |
 |---|---|
 | `src/ecrow/rules.toml` | the template's rule table |
-| `src/ecrow/` | rule reader, devices, row frame, GDS and LEF writers, corner array, characteriser and Verilog writer |
+| `src/ecrow/` | rule reader, devices and their test cells, row frame, GDS and LEF writers, corner array, characteriser and Verilog writer |
 | `src/ecrow/cells/` | the layout source of each cell |
 | `cells/NAME/NAME.cdl` | hand-written schematics |
 | `cells/NAME/NAME.behaviour.v` | hand-written Verilog behaviour, without delays |
 | `lib/` | committed Liberty files at both corners, written by `ecrow.characterise` |
 | `verilog/` | committed Verilog views with their `specify` delays, written by `ecrow.verilog` |
 | `lef/` | committed LEF abstracts and the site, written by `ecrow.lef` |
-| `signoff/` | sign-off configuration, the locked specification and the open items |
+| `primitives/` | hand-written schematics of the device test cells |
+| `signoff/` | sign-off configurations of the library and the device test cells, the locked specification and the open items |
 | `doc/` | user guide |
 | `tests/` | unit tests and their cases |
-| `tests/faults/` | the patches of the planted faults that `signoff/ecrow.toml` lists |
-| `benches/` | ngspice delay benches and their runner |
+| `tests/faults/` | the patches of the planted faults that `signoff/ecrow.toml` and `signoff/primitives.toml` list |
+| `benches/` | ngspice delay benches and their runner, and the device drive bench |
