@@ -1,7 +1,7 @@
 Design review
 =============
 
-ecrow's plan went through a design review before any layout was drawn, and a second review of the clock gate, the latches and the abstracts followed. After the first row cells landed, three faults of the template were found and repaired, and the repair was reviewed twice. Each finding was raised with a case that fails. The tables below give each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where that test belongs to later work, the entry says "not built yet", and the item has a row in ``signoff/pending`` until it is built.
+ecrow's plan went through a design review before any layout was drawn, and a second review of the clock gate, the latches and the abstracts followed. After the first row cells landed, three faults of the template were found and repaired, and the repair was reviewed twice. The device templates of Release 1 were reviewed before they landed. Each finding was raised with a case that fails. The tables below give each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where that test belongs to later work, the entry says "not built yet", and the item has a row in ``signoff/pending`` until it is built.
 
 First review
 ------------
@@ -210,3 +210,40 @@ The repair as drawn was reviewed by one reviewer who had the requirements of the
      - Not built yet: the block flow's end cells and signoff's routed check (row ``brief:case:row_ends``).
 
 The cases that held were: signoff's drc, abutment and lvs on the change; tap cells stacked in three to five rows at every site offset from -3 to +3, with taps at the top and bottom rows of the stack; the same with the new inverter and with fill_1; 13 random arrays of one to nine rows, with random flips, taps at the row ends and the new inverter in seven of them; two random arrays of seven and six rows through netgen; and the new inverter in a block's top row beside a tap and beside a mirrored inverter. None of these placements, which include partial overlaps that the corner array does not place, gave a violation.
+
+Review of the device templates
+------------------------------
+
+Before the device templates of Release 1 landed, one reviewer who had the requirements and the change (outlines on the device grid, markers that fill them, the FET straps and joins, the guard ring and the via stack) built 26 layouts from the package in a copy and ran signoff's drc and lvs on them. LVS passed on all 26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A guard ring around an inner box of one by one or two by two pitches leaves a hole in its implant band narrower than 0.38 um, and the KLayout deck reports psdm.1 or nsdm.1 in the middle of the ring.
+     - moderate
+     - ``guard_ring`` refuses an inner box under 0.38 um across or up, so its least box is 0.48 um by 0.555 um.
+     - ``tests/test_devices.py`` (0.24 um and 0.37 um refused, 0.48 um by 0.555 um drawn).
+   * - 2
+     - Two nfets one or two pitches apart, across or up, break nsdm.1 (0.38 um) and hvntm.2 (0.7 um), and a p-tap one pitch inside a p-type ring's inner box breaks psdm.1, because the markers stop at the outlines.
+     - moderate
+     - Templates are placed outline to outline, and ``doc/devices.rst`` gives the least gap for each kind of neighbour.
+     - signoff's drc on ``ecrow_placement``, which places nfets three pitches apart across and four up.
+   * - 3
+     - Two p-taps and two nfets that meet only at one corner, their implants diagonal, fail nsdm.1, psdm.1, hvntm.1 and hvntm.2 in the KLayout deck and hvntm.1 in Magic's.
+     - moderate
+     - None in the templates. ``doc/devices.rst`` forbids the placement.
+     - Not built: no check holds a layout to this rule, and ``signoff/pending`` keeps the case (``brief:case:device_corners``).
+   * - 4
+     - An nfet over a p-tap placed outline to outline beside a pfet over an n-tap fails diff/tap.9, diff/tap.17, diff/tap.19, diff/tap.20, nwell.1, nwell.2a, nwell.8 and hvi.5 in Magic's deck and the implant spacings in KLayout's.
+     - serious
+     - A substrate template and a well template keep four pitches across or five up between their outlines, as ``doc/devices.rst`` gives.
+     - signoff's drc on ``ecrow_placement``, which places a pfet four pitches beside and five above an nfet.
+
+The cases that held were: FETs of different sizes and both gate sides outline to outline in one ring, with their gate bars facing; pfets of two, three and five fingers beside an n-tap in an n-type ring; nfets and pfets of W = 7 um and L = 2 um; three-finger FETs, whose drains join in met2; rings whose inner box is larger than its content; rings of both types at an inner box of two by three pitches; and via stacks of one to three rows and columns, tiled outline to outline and placed beside a FET.

@@ -14,9 +14,11 @@ ecrow is a library of thick-oxide devices and 3.3 V row cells for SKY130. Every 
      - the characterisation method, the output limits and the Verilog views
    * - `budget.rst <budget.rst>`_
      - the CI budget, measured on 8 and on 2 cores
+   * - `devices.rst <devices.rst>`_
+     - the device templates, how to place them, and their test cells
    * - `corners.rst <corners.rst>`_
      - the corner array, which places every cell against every cell across a shared rail
    * - `design_review.rst <design_review.rst>`_
      - the findings of the design reviews and what covers each one
 
-Pages for the devices, the cells with their datasheets and the routed block come with those parts. Until then each has a row in ``signoff/pending``.
+Pages for the cells with their datasheets and the routed block come with those parts. Until then each has a row in ``signoff/pending``.
