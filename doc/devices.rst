@@ -44,9 +44,9 @@ A value outside its limits stops the call with a ``DeviceError`` that names the 
 
 **Guard ring.** The ring is a closed tap band 0.29 um wide, drawn as four laygo2 rectangles, with contacts in rows along the bottom and top and in columns up the sides, and an li1 ring over them. Its inner box starts one band in from the outline's corner, 0.96 um across and 0.74 um up, so that templates placed on the grid from there fill it. The taps sit 0.22 um outside the inner box. An inner box under 0.38 um across or up is refused, because the implant band would leave a hole narrower than the implant spacing.
 
-Every device shape is a laygo2 rectangle, so no template draws with gdstk directly. gdstk only writes the GDS, in ``ecrow.gds``.
-
 **Via stack.** The cuts lie on a pitch of 0.36 um in both directions, an mcon and a via one above the other. Each level's pad encloses its cuts and grows, across, to the least area of its layer.
+
+Every device shape is a laygo2 rectangle, so no template draws with gdstk directly. gdstk only writes the GDS, in ``ecrow.gds``.
 
 This example places a four-finger nfet in a p-type ring and labels its terminals:
 

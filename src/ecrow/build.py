@@ -52,13 +52,18 @@ def main(argv=None):
     if refused := cells.unknown(args.names):
         print(f"build: {refused}", file=sys.stderr)
         return 1
-    for name in args.names or cells.NAMES:
-        path = gds.write(cells.layout(name), out / "gds" / f"{name}.gds", name)
+    draw(args.names or cells.NAMES, cells.layout, out, mag=not args.no_mag)
+    return 0
+
+
+def draw(names, layout, out, mag=True):
+    """Write the GDS of each named layout under out, and the .mag that Magic saves from it."""
+    for name in names:
+        path = gds.write(layout(name), out / "gds" / f"{name}.gds", name)
         print(f"{name}: {path}")
-        if not args.no_mag:
+        if mag:
             save_mag(name, path, out / "mag", out / "work" / "mag")
             print(f"{name}: {out / 'mag' / (name + '.mag')}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ecrow import build, devices, gds, row, tech
+from ecrow import build, cells, devices, row, tech
 from ecrow import rules as table
 from ecrow.devices import Shapes
 
@@ -285,10 +285,7 @@ NAMES = list(CELLS)
 
 def unknown(names):
     """A one-line message naming the names that are no test cell, or None."""
-    missing = [name for name in names if name not in CELLS]
-    if missing:
-        return f"no test cell named {', '.join(missing)}; the test cells are {', '.join(NAMES)}"
-    return None
+    return cells.refused(names, NAMES, "test cell")
 
 
 def layout(name):
@@ -308,12 +305,7 @@ def main(argv=None):
     if refused := unknown(args.names):
         print(f"primitives: {refused}", file=sys.stderr)
         return 1
-    for name in args.names or NAMES:
-        path = gds.write(layout(name), out / "gds" / f"{name}.gds", name)
-        print(f"{name}: {path}")
-        if not args.no_mag:
-            build.save_mag(name, path, out / "mag", out / "work" / "mag")
-            print(f"{name}: {out / 'mag' / (name + '.mag')}")
+    build.draw(args.names or NAMES, layout, out, mag=not args.no_mag)
     return 0
 
 

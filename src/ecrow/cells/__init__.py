@@ -5,12 +5,17 @@ import importlib
 NAMES = ["ecrow__inv_1", "ecrow__conb_1", "ecrow__tap_1", "ecrow__fill_1", "ecrow__fill_2"]
 
 
+def refused(names, known, what):
+    """A one-line message naming the names that are not among the known ones, or None."""
+    missing = [name for name in names if name not in known]
+    if missing:
+        return f"no {what} named {', '.join(missing)}; the {what}s are {', '.join(known)}"
+    return None
+
+
 def unknown(names):
     """A one-line message naming the names that are no row cell, or None."""
-    missing = [name for name in names if name not in NAMES]
-    if missing:
-        return f"no cell named {', '.join(missing)}; the cells are {', '.join(NAMES)}"
-    return None
+    return refused(names, NAMES, "cell")
 
 
 def module(name):
