@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must finish within 60 minutes. Each step of ``.ci/run`` prints its own time, and the table holds two runs of it on a clean clone of commit ``13c4e25``, with a read-only copy of the shared folder beside it and an empty HOME, on a machine with 8 cores:
+CI must finish within 60 minutes. Each step of ``.ci/run`` prints its own time, and the table holds two runs of it on a clean clone of commit ``4d8e9db``, with a read-only copy of the shared folder beside it and an empty HOME, on a machine with 8 cores:
 
 * 8 cores: ``env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME=<empty> CI=true bash .ci/run``
 * 2 cores: the same command under ``taskset -c 0,1``, so that every process of the run shares cores 0 and 1.
@@ -16,19 +16,19 @@ CI must finish within 60 minutes. Each step of ``.ci/run`` prints its own time, 
      - Measured on 2 cores
    * - Install (``install``)
      - 3 min
-     - 32 s
+     - 40 s
      - 3 min
-     - 32 s
-   * - Cells, extraction (``cells``, ``lef``, ``corners``, ``extract``)
+     - 42 s
+   * - Cells, extraction (``primitives``, ``cells``, ``lef``, ``corners``, ``extract``)
      - 3 min
-     - 22 s
+     - 41 s
      - 6 min
-     - 26 s
+     - 52 s
    * - Characterisation (``lib``, ``verilog``)
      - 4 min
      - 17 s
      - 10 min
-     - 43 s
+     - 53 s
    * - Block
      - 3 min
      - not built yet
@@ -36,20 +36,20 @@ CI must finish within 60 minutes. Each step of ``.ci/run`` prints its own time, 
      - not built yet
    * - Unit tests (``tests``)
      - 3 min
-     - 62 s
+     - 80 s
      - 5 min
-     - 62 s
-   * - signoff (``signoff``)
+     - 72 s
+   * - signoff (``signoff-primitives``, ``signoff-primitives-mag``, ``signoff``)
      - 20 min
-     - 90 s
+     - 221 s
      - 30 min
-     - 101 s
+     - 254 s
    * - Whole run
      - 60 min
-     - 223 s
+     - 399 s
      - 60 min
-     - 264 s
+     - 473 s
 
 The characterisation at that commit is 8 jobs (leakage, input capacitance and one arc for ``ecrow__inv_1``, leakage for ``ecrow__conb_1``, at both corners). Its wall time is set by the two arc jobs, 49 transients each, of which about 7 s a job is spent loading the models.
 
-The signoff step runs only ``signoff/ecrow.toml`` so far. ``signoff/primitives.toml`` and the routed block will add their own time, and the table will be measured again when they land.
+The signoff step runs ``signoff/primitives.toml`` on the GDS (40 s on 8 cores) and on the .mag (48 s), then ``signoff/ecrow.toml`` (133 s). The fault of ``signoff/ecrow.toml`` took 77 s of that run. Its copy is rebuilt with ``make cells``, which now draws the 17 device test cells as well. The routed block will add its own time, and the table will be measured again when it lands.

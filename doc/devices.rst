@@ -12,10 +12,10 @@ Every template has an outline with its corner at its origin. The outline is a wh
 Template    Margin  Markers
 ==========  ======  ====================================================================
 nfet        0.15    nsdm, hvi and hvntm fill the outline
-pfet        0.15    psdm fills the outline; nwell and hvi cover it and reach 0.33 um past the diffusion
+pfet        0.15    psdm fills the outline, and nwell and hvi cover it and reach 0.33 um past the diffusion
 ptap        0.22    psdm and hvi fill the outline
-ntap        0.22    nsdm fills the outline; nwell and hvi cover it and reach 0.33 um past the tap
-guard_ring  0.22    the implant covers the band from the outline to the inner box; hvi (p) or nwell and hvi (n) cover the whole outline
+ntap        0.22    nsdm fills the outline, and nwell and hvi cover it and reach 0.33 um past the tap
+guard_ring  0.22    the implant covers the band from the outline to the inner box, and hvi (p) or nwell and hvi (n) the whole outline
 via_stack   0.085   none
 ==========  ======  ====================================================================
 

@@ -56,3 +56,20 @@ def test_command_writes_the_page(tmp_path, capsys):
 def test_unknown_page_is_refused():
     with pytest.raises(SystemExit):
         docs.main(["handbook"])
+
+
+# Hold the device page's numbers to the rule table
+def test_device_page_follows_the_rule_table():
+    text = (docs.ROOT / "doc" / "devices.rst").read_text()
+    rules = table.load()
+    prim, draw = rules.primitives, rules.draw
+    assert f"{prim.grid_x:g} um across and {prim.grid_y:g} um up" in text
+    margins = {"nfet": prim.margin, "pfet": prim.margin, "ptap": prim.tap_margin, "ntap": prim.tap_margin,
+               "guard_ring": prim.tap_margin, "via_stack": draw.li1_space / 2}
+    for name, margin in margins.items():
+        row = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        assert row.split()[1] == f"{margin:g}", row
+    assert f"met1 strap, {prim.met1_strap:g} um wide" in text
+    assert f"a strip {prim.tap_width:g} um tall" in text and f"tap band {prim.tap_width:g} um wide" in text
+    assert f"pitch of {draw.mcon + draw.mcon_space:g} um" in text
+    print("doc/devices.rst: pitches, margins, strap, tap and cut pitch agree with the rule table")
