@@ -46,7 +46,7 @@ class Cell:
         return row.design(self.name, self.shapes, self.instances)
 
 
-def pitches(instance, params=None):
+def pitches(instance):
     """Outline of a placed or generated template in placement pitches (across, up)."""
     prim = table.load().primitives
     (x0, y0), (x1, y1) = instance.bbox
@@ -241,28 +241,28 @@ def placement_cell(name):
     """Least FETs and taps at the least whole-pitch gaps: three across and four up between substrate
     templates, four across and five up between a substrate template and one with an nwell."""
     cell = Cell(name)
-    tap_across, tap_up = size_of(cell, "ptap", {})
+    _, tap_up = size_of(cell, "ptap", {})
     across, up = size_of(cell, "nfet", {})
-    devices_placed = {}
+    fets = {}
 
     # Substrate group, gaps across and up
     for tap_x in (0, across + 3):
         cell.port("VSUB", cell.place("ptap", {}, tap_x, 0), "B")
-    devices_placed["N1"] = cell.place("nfet", {}, 0, tap_up)
-    devices_placed["N2"] = cell.place("nfet", {}, across + 3, tap_up)
-    devices_placed["N3"] = cell.place("nfet", {}, 0, tap_up + up + 4)
+    fets["1N"] = cell.place("nfet", {}, 0, tap_up)
+    fets["2N"] = cell.place("nfet", {}, across + 3, tap_up)
+    fets["3N"] = cell.place("nfet", {}, 0, tap_up + up + 4)
 
     # Well templates beside and above it
     right = 2 * across + 3 + 4
     cell.port("VN1", cell.place("ntap", {}, right, 0), "B")
-    devices_placed["P1"] = cell.place("pfet", {}, right, tap_up)
+    fets["1P"] = cell.place("pfet", {}, right, tap_up)
     above = tap_up + 2 * up + 4 + 5
-    devices_placed["P2"] = cell.place("pfet", {}, 0, above)
+    fets["2P"] = cell.place("pfet", {}, 0, above)
     cell.port("VN2", cell.place("ntap", {}, 0, above + up), "B")
 
-    for prefix, device in devices_placed.items():
+    for suffix, device in fets.items():
         for pin in ("D", "G", "S"):
-            cell.port(f"{pin}{prefix[1]}{'N' if prefix[0] == 'N' else 'P'}", device, pin)
+            cell.port(f"{pin}{suffix}", device, pin)
     return cell.design()
 
 
