@@ -257,6 +257,15 @@ def framed(shapes, margin):
     return out
 
 
+def widened(low, high, height, area):
+    """A span in nm widened evenly, in steps of 10 nm, until a shape of that height holds an area in um2."""
+    least = up(-(-round(area * 1e6) // height), 10)
+    if high - low < least:
+        extra = (least - (high - low)) // 2
+        low, high = low - extra, high + extra
+    return low, high
+
+
 def grown(box, by):
     x0, y0, x1, y1 = box
     return (x0 - by, y0 - by, x1 + by, y1 + by)
@@ -309,11 +318,8 @@ def fet(kind, w=0.42, l=0.5, fingers=1, gate_side="top"):
         cuts.append(x)
     npc = nm(draw.npc_enclosure)
     shapes.add("npc", cuts[0] - npc, contact_bottom - npc, cuts[-1] + licon + npc, contact_bottom + licon + npc)
-    low, high = cuts[0] - nm(draw.li1_licon_end), cuts[-1] + licon + nm(draw.li1_licon_end)
-    least = up(-(-round(rules.primitives.li1_area * 1e6) // licon), 10)
-    if high - low < least:
-        extra = (least - (high - low)) // 2
-        low, high = low - extra, high + extra
+    low, high = widened(cuts[0] - nm(draw.li1_licon_end), cuts[-1] + licon + nm(draw.li1_licon_end), licon,
+                        rules.primitives.li1_area)
     shapes.add("li1", low, contact_bottom, high, contact_bottom + licon)
     shapes.pin("G", "li1", low, contact_bottom, high, contact_bottom + licon)
 
@@ -478,11 +484,8 @@ def via_stack(top="met2", rows=1, columns=1):
     right, upper = (columns - 1) * pitch, (rows - 1) * pitch
 
     def pad(layer, reach_x, reach_y, area):
-        x0, y0, x1, y1 = -reach_x, -reach_y, right + reach_x, upper + reach_y
-        least = up(-(-round(area * 1e6) // (y1 - y0)), 10)
-        if x1 - x0 < least:
-            extra = (least - (x1 - x0)) // 2
-            x0, x1 = x0 - extra, x1 + extra
+        y0, y1 = -reach_y, upper + reach_y
+        x0, x1 = widened(-reach_x, right + reach_x, y1 - y0, area)
         shapes.add(layer, x0, y0, x1, y1)
         return (layer, x0, y0, x1, y1)
 
