@@ -174,6 +174,15 @@ RELATIONS = [
     ("p_contact_under_band", "bands", "contact_p_top", lambda r: r.bands.pdiff_bottom + r.draw.diff_licon_side + r.draw.licon, 0, -G, "no contact fits in the p band"),
     ("p_cap_across_vpwr", "draw", "poly_space", lambda r: 2 * (r.site.height - r.bands.pdiff_top - r.draw.poly_endcap), 0, 2 * G, "across VPWR"),
 
+    ("met1_wire_over_pitch", "tracks.met1", "width", lambda r: r.tracks.met1.pitch - r.tracks.met1.spacing, 0, G, "do not fit"),
+    ("met5_crowded", "tracks.met5", "spacing", lambda r: r.tracks.met5.pitch - r.tracks.met5.width, 0, G, "do not fit"),
+    ("met1_wide_spacing_low", "tracks.met1", "wide_spacing", lambda r: r.tracks.met1.spacing, 0, -G, "wide spacing"),
+    ("li1_width_over_pin", "tracks.li1", "width", lambda r: r.pins.min_width, 0, G, "narrower than the li1 width"),
+    ("li1_spacing_off_drawing", "tracks.li1", "spacing", lambda r: r.draw.li1_space, 0, G, "li1 spacing"),
+    ("mcon_cut_off_drawing", "vias.mcon", "cut", lambda r: r.draw.mcon, 0, G, "technology LEF's mcon"),
+    ("mcon_pad_end_off_drawing", "vias.mcon", "above_end", lambda r: r.draw.met1_mcon_end, 0, -G, "technology LEF's mcon"),
+    ("via_end_off_devices", "vias.via", "below_end", lambda r: r.primitives.met1_via_end, 0, G, "technology LEF's via"),
+
     ("device_grid_wide", "primitives", "grid_x", lambda r: r.tracks.met2.pitch / 2, 0, G, "device placement grid"),
     ("device_grid_short", "primitives", "grid_y", lambda r: r.tracks.met1.pitch / 2, 0, -G, "device placement grid"),
     ("fet_margin_narrow", "primitives", "margin", lambda r: r.draw.diff_space / 2, 0, -G, "of diffusion spacing"),
@@ -183,7 +192,10 @@ RELATIONS = [
 
 
 # Known misses of rules.py, as strict failures
-INSIDE_MISSES = {}
+INSIDE_MISSES = {
+    "met1_wire_wide": "the technology LEF's relation (width plus spacing within the pitch) refuses a met1 wire of "
+                      "0.24 um at 0.14 um spacing on the 0.37 um pitch before the free-track limit is reached",
+}
 PAST_MISSES = {}
 
 
@@ -384,3 +396,12 @@ def test_areas_may_lie_off_the_grid(tmp_path):
     table = read_text(tmp_path, edit("primitives", "li1_area", "0.0561"))
     assert table.primitives.li1_area == 0.0561
     print("li1_area 0.0561 um2 is read although it is no multiple of the grid")
+
+
+# Hold each via to the layers it joins
+@pytest.mark.parametrize("via, key, layer, message", [
+    ("via2", "below", '"met1"', "via via2 joins met1 and met3, not met2 and met3"),
+    ("mcon", "above", '"met2"', "via mcon joins li1 and met2, not li1 and met1"),
+])
+def test_via_between_wrong_layers_fails(tmp_path, via, key, layer, message):
+    refused(tmp_path, edit(f"vias.{via}", key, layer), message)

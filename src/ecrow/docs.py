@@ -117,6 +117,24 @@ def template_rows(rules):
     return rows
 
 
+def routing_rows(rules):
+    rows = []
+    for name in table.ROUTING_LAYERS:
+        layer = getattr(rules.tracks, name)
+        wide = f"{n(layer.wide_spacing)} um from {n(layer.wide_width)} um" if hasattr(layer, "wide_spacing") else ""
+        rows.append((name, n(layer.width), n(layer.spacing), wide or "none", n(layer.area)))
+    return rows
+
+
+def via_rows(rules):
+    rows = []
+    for name in table.VIAS:
+        via = getattr(rules.vias, name)
+        rows.append((name, f"{via.below} to {via.above}", n(via.cut), n(via.spacing),
+                     f"{n(via.below_side)} / {n(via.below_end)}", f"{n(via.above_side)} / {n(via.above_end)}"))
+    return rows
+
+
 def drawing_rows(rules):
     draw = rules.draw
     sizes = sticks.element_widths(rules, rules.devices.l_min)
@@ -216,6 +234,23 @@ def template_page(rules=None):
         "then run to the edge of the band, and its other contacts stop at the line.",
         "",
     ]
+
+    # Tabulate the technology LEF
+    lines += heading("Technology LEF", "-")
+    lines += [
+        "The technology LEF tech/ecrow.tlef is written from the same table by ``python -m ecrow.techlef``. It "
+        "holds the site, the routing layers li1 to met5 on the tracks above, and one via between each pair of "
+        "neighbouring layers. li1 is a routing layer so that the router can reach the pins, but a block routes "
+        "its signals from met1 up. Every width, spacing and area below is the kit's.",
+        "",
+    ]
+    lines += grid(["Layer", "Width (um)", "Spacing (um)", "Wide spacing", "Least area (um2)"], routing_rows(rules))
+    lines += [
+        "Each via is written as a fixed via and, above met1, as a generated array for the power grid. An "
+        "enclosure is given as side / end, with the end along the track direction of its metal.",
+        "",
+    ]
+    lines += grid(["Via", "Layers", "Cut (um)", "Cut spacing (um)", "Below", "Above"], via_rows(rules))
 
     # Explain the tap cell
     taps, implants, bands = rules.taps, rules.implants, rules.bands

@@ -11,12 +11,12 @@ TABLE = Path(__file__).with_name("rules.toml")
 SCHEMA = {
     "process": ["kit", "manufacturing_grid", "database_unit"],
     "site": ["name", "width", "height"],
-    "tracks.li1": ["direction", "offset", "pitch"],
-    "tracks.met1": ["direction", "offset", "pitch", "width", "spacing"],
-    "tracks.met2": ["direction", "offset", "pitch", "width"],
-    "tracks.met3": ["direction", "offset", "pitch", "width"],
-    "tracks.met4": ["direction", "offset", "pitch", "width"],
-    "tracks.met5": ["direction", "offset", "pitch", "width"],
+    "tracks.li1": ["direction", "offset", "pitch", "width", "spacing", "area"],
+    "tracks.met1": ["direction", "offset", "pitch", "width", "spacing", "area", "wide_width", "wide_spacing"],
+    "tracks.met2": ["direction", "offset", "pitch", "width", "spacing", "area", "wide_width", "wide_spacing"],
+    "tracks.met3": ["direction", "offset", "pitch", "width", "spacing", "area", "wide_width", "wide_spacing"],
+    "tracks.met4": ["direction", "offset", "pitch", "width", "spacing", "area", "wide_width", "wide_spacing"],
+    "tracks.met5": ["direction", "offset", "pitch", "width", "spacing", "area"],
     "rails": ["met1_width", "li1_width", "mcon_bottom", "mcon_offset", "mcon_pitch"],
     "pins": ["layer", "min_width", "min_pitch", "access_min", "bottom", "top"],
     "wells": ["nwell_bottom"],
@@ -37,9 +37,13 @@ SCHEMA = {
                    "li1_area", "met1_area", "met2_area"],
     "simulation": ["delay_step", "constraint_step", "bench_step"],
 }
-AREA_KEYS = {"li1_area", "met1_area", "met2_area"}
+VIAS = ("mcon", "via", "via2", "via3", "via4")
+SCHEMA |= {f"vias.{via}": ["below", "above", "cut", "spacing", "below_side", "below_end", "above_side", "above_end"]
+           for via in VIAS}
+ROUTING_LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
+AREA_KEYS = {"li1_area", "met1_area", "met2_area", "area"}
 
-TEXT_KEYS = {"kit", "name", "direction", "use", "layer", "nfet", "pfet"}
+TEXT_KEYS = {"kit", "name", "direction", "use", "layer", "nfet", "pfet", "below", "above"}
 ROW_TRACKS = 11
 FREE_TRACKS = 9
 EPS = 1e-9
@@ -148,6 +152,30 @@ def relations(rules):
         direction = getattr(rules.tracks, name).direction
         if direction not in ("horizontal", "vertical"):
             problems.append(f"{name} tracks run {direction!r}")
+
+    # Routing layers and the vias between them
+    for name in ROUTING_LAYERS:
+        layer = getattr(rules.tracks, name)
+        if layer.width + layer.spacing > layer.pitch + EPS:
+            problems.append(f"{name} wires {layer.width} wide and {layer.spacing} apart do not fit a {layer.pitch} pitch")
+        if hasattr(layer, "wide_spacing") and layer.wide_spacing + EPS < layer.spacing:
+            problems.append(f"{name} wide spacing {layer.wide_spacing} is less than its spacing {layer.spacing}")
+    for index, name in enumerate(VIAS):
+        via = getattr(rules.vias, name)
+        if (via.below, via.above) != ROUTING_LAYERS[index:index + 2]:
+            problems.append(f"via {name} joins {via.below} and {via.above}, not {' and '.join(ROUTING_LAYERS[index:index + 2])}")
+    if rules.pins.min_width + EPS < li1.width:
+        problems.append(f"pins {rules.pins.min_width} wide are narrower than the li1 width {li1.width}")
+    if abs(li1.spacing - rules.draw.li1_space) > EPS:
+        problems.append(f"the li1 spacing {li1.spacing} differs from the drawing's li1 spacing {rules.draw.li1_space}")
+    mcon = rules.vias.mcon
+    if (abs(mcon.cut - rules.draw.mcon) > EPS or abs(mcon.spacing - rules.draw.mcon_space) > EPS
+            or abs(mcon.above_end - rules.draw.met1_mcon_end) > EPS or abs(mcon.above_side - rules.draw.met1_mcon_side) > EPS):
+        problems.append("the technology LEF's mcon differs from the mcon that the cells draw")
+    via1, prim = rules.vias.via, rules.primitives
+    if (abs(via1.cut - prim.via) > EPS or abs(via1.spacing - prim.via_space) > EPS
+            or abs(via1.below_end - prim.met1_via_end) > EPS or abs(via1.below_side - prim.met1_via_side) > EPS):
+        problems.append("the technology LEF's via differs from the via that the devices draw")
 
     # Free tracks over a cell
     free = free_met1_tracks(rules)
