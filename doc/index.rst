@@ -18,7 +18,11 @@ ecrow is a library of thick-oxide devices and 3.3 V row cells for SKY130. Every 
      - the device templates, how to place them, and their test cells
    * - `corners.rst <corners.rst>`_
      - the corner array, which places every cell against every cell across a shared rail
+   * - `abstracts.rst <abstracts.rst>`_
+     - the LEF template check and the pin-access check of the abstracts
+   * - `block.rst <block.rst>`_
+     - the routed example block, its flow and its results
    * - `design_review.rst <design_review.rst>`_
      - the findings of the design reviews and what covers each one
 
-Pages for the cells with their datasheets and the routed block come with those parts. Until then each has a row in ``signoff/pending``.
+Pages for the cells with their datasheets come with those parts. Until then each has a row in ``signoff/pending``.

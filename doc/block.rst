@@ -1,0 +1,64 @@
+Routed block
+============
+
+The example block ``ecrow_reg8`` proves that the row cells place, route and pass sign-off in a real layout. It is built by ``make block`` (and so by ``make`` and ``make check``) from the cells just drawn, and signoff's routed check runs both DRC decks and LVS on its GDS.
+
+Design
+------
+
+``python -m ecrow.block`` writes the block's structural Verilog, so every cell is used by design and no synthesis step can remove one. Each of the 8 bits runs from ``d`` to ``q`` through a master stage and a slave stage. Until the latch ``ecrow__dlxtp_1`` and the clock gate ``ecrow__dlclkp_1`` are drawn, each stage is a chain of 20 ``ecrow__inv_1``, so ``q`` equals ``d``. The chains make the rows long enough that every row needs taps inside it. One ``ecrow__conb_1`` ties the identification port. When the latch is drawn, each stage becomes one latch and the gated clock enters through the clock gate, as the specification's 8-bit clock-gated register has it.
+
+=========  =========  =====  =================================
+Port       Direction  Width  Function
+=========  =========  =====  =================================
+d          input      8      data in
+q          output     8      data out, equal to ``d`` today
+id         output     2      identification, tied to ``2'b10``
+=========  =========  =====  =================================
+
+The same command writes ``build/block/settings.tcl``, which carries the site, the tap pitch and the rail width from the rule table into the flow. The unit tests prove with Yosys that ``q`` equals ``d`` and that ``id`` holds its value.
+
+Flow
+----
+
+``block/flow.tcl`` runs in OpenROAD on the technology LEF ``build/tech/ecrow.tlef``, the cell LEFs of ``build/lef`` and the typical Liberty. The template page describes the technology LEF. A step that fails stops the flow with a ``flow:`` line, and a run that fails leaves no database and no DEF behind.
+
+==============  =================================================================================================
+Step            What it does
+==============  =================================================================================================
+Floorplan       rows of ``ecrow_hv`` at 60 % utilisation, with one row height (4.07 um) of margin on every side
+Taps            ``ecrow__tap_1`` at both ends of every row and every 28 um inside it, alternate rows shifted 14 um
+Power grid      the cells' met1 rails, joined by 0.59 um followpins, and met4 straps 1.6 um wide every 13.44 um
+Placement       global and detailed placement, with the pins on met2 and met3 placed beside their cells
+Fill            every free site with ``ecrow__fill_2`` and ``ecrow__fill_1``
+Routing         met1 to met5, with li1 for the pins only, and no violation left by the router
+Output          ``build/block/ecrow_reg8.odb`` and ``ecrow_reg8.def``
+==============  =================================================================================================
+
+The margin keeps the tap cell's psdm (0.38 um below its outline) and the IO pins inside the die. The taps at the row ends also keep logic cells away from the ends, where Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) would fail.
+
+``block/stream.py`` then writes ``build/block/ecrow_reg8.gds`` with KLayout. It reads the DEF over the LEFs, takes every cell from its own GDS, and writes the routing on the kit's GDS layers. signoff's routed check compares each cell in that GDS with the cell as now drawn.
+
+Results
+-------
+
+The figures come from ``make block`` and ``signoff run signoff/ecrow.toml --only routed`` on the working tree of commit ``RUN_COMMIT``.
+
+======================  ===============================================================================
+Figure                  Value
+======================  ===============================================================================
+Die                     64.195 by 64.195 um
+Core                    55.68 by 52.91 um, 13 rows of 116 sites, upright rows at the bottom and top edges
+Instances               320 ``ecrow__inv_1``, 1 ``ecrow__conb_1``, 50 ``ecrow__tap_1``, 204 ``ecrow__fill_2``, 35 ``ecrow__fill_1``
+Taps                    26 at the row ends and 24 inside the rows, at most 27.84 um apart in a row
+Utilisation             64 % of the core in logic cells, 71 % with the taps, 100 % after fill
+Router                  no violation
+signoff routed          every cell as now drawn, LVS 642 devices match, no violation in KLayout's deck or Magic's full rules
+======================  ===============================================================================
+
+The pin bars of ``ecrow__inv_1`` (Y) and ``ecrow__conb_1`` (HI and LO) meet li1 OBS along one side, where the rest of the pin's net continues. The router used access points beside that OBS (Y at y = 1.295, 1.665, 2.775 and 3.145 um, 73 times in all), and neither the router nor the two decks reported a fault there. Every one of the 9 access points of A and of Y was used somewhere in the block.
+
+Limits
+------
+
+The routed check does not judge the block's timing, antennas or metal density. The technology LEF has no antenna rules yet, so the flow neither checks nor repairs antennas. Magic's latch-up rules (LU.2 and LU.3, 15 um) in the routed check judge the tap spacing that the flow gives. The flow gives tapcell half the tap pitch, because tapcell places a tap every two distances in a row and shifts alternate rows by one distance (the top and bottom rows get a tap every distance).

@@ -6,11 +6,11 @@ ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package 
 
 | Command | What it does |
 |---|---|
-| `make` | sets up `.venv`, draws the device test cells and every row cell (`build/gds`, `build/mag`, `build/lef`) and the corner array (`build/corners`), writes the extracted netlists (`build/extracted`), characterises every cell at both corners (`build/lib`) and writes the Verilog views (`build/verilog`) |
-| `make check` | does the same, then runs the unit tests, `signoff run signoff/primitives.toml` on the GDS and again with `-D view=mag`, and `signoff run signoff/ecrow.toml` |
+| `make` | sets up `.venv`, draws the device test cells and every row cell (`build/gds`, `build/mag`, `build/lef`) and the corner array (`build/corners`), writes the technology LEF (`build/tech`) and the extracted netlists (`build/extracted`), characterises every cell at both corners (`build/lib`), writes the Verilog views (`build/verilog`), and places and routes the example block (`build/block`) |
+| `make check` | does the same, then runs the unit tests, the abstract checks `ecrow.lefcheck` and `ecrow.access` on `lef/`, `signoff run signoff/primitives.toml` on the GDS and again with `-D view=mag`, and `signoff run signoff/ecrow.toml` |
 | `make bench-inv_1` | does what `make` does, then measures the rise and fall delays of `ecrow__inv_1` on its extracted and its schematic netlist (`build/bench/inv_1`) |
 
-All three commands do all of the set-up on a fresh machine. The characterisation runs one ngspice process for each job, as many at once as the cores that make may use; set `JOBS` to run fewer. `doc/characterisation.rst` describes the method. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
+All three commands do all of the set-up on a fresh machine. `make lefcheck` and `make access` run the abstract checks alone, on the committed LEF files and the GDS in `build/gds`; `doc/abstracts.rst` describes both. `doc/block.rst` describes the example block and its flow. The characterisation runs one ngspice process for each job, as many at once as the cores that make may use; set `JOBS` to run fewer. `doc/characterisation.rst` describes the method. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
 
 The inverter bench drives A with straight 0.12 ns ramps (0.072 ns from 20 to 80 %), loads Y with 10 fF and measures both delays at 50 % at tt, 3.3 V and 25 C, with the kit's combined models, on one thread and at a fixed 2 ps step. You can bench another tree's drawing by pointing `INV_1_EXTRACTED` and `INV_1_SCHEMATIC` at its netlists and `INV_1_BENCH` at a folder of its own. The schematic has no junction areas and no wiring, so it runs about 10 ps faster on both edges than the extracted netlist.
 
@@ -27,9 +27,10 @@ The specification is `signoff/ecrow.limits.toml`, a locked copy that must not be
 | Python 3.10 or later | the package and its tests |
 | Magic | the .mag view, extraction and DRC (through signoff) |
 | Netgen | LVS (through signoff) |
-| KLayout | the kit's DRC deck (through signoff) and GDS reading in the LEF writer |
+| OpenROAD | the example block's placement and routing (`block/flow.tcl`) |
+| KLayout | the kit's DRC deck (through signoff), GDS reading in the LEF writer and the access check, and the block's GDS (`block/stream.py`) |
 | ngspice | characterisation, the benches and simulation in signoff |
-| OpenSTA, Yosys | reading the Liberty files (through signoff) |
+| OpenSTA, Yosys | reading the Liberty files (through signoff); Yosys also proves the example block's netlist in the unit tests |
 | signoff | the sign-off of the library |
 | SKY130 kit | `$PDK_ROOT/sky130A` must hold the kit; Magic gets its rc file from there by path |
 
@@ -61,17 +62,19 @@ LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW u
 
 | Path | Content |
 |---|---|
-| `src/ecrow/rules.toml` | the template's rule table |
-| `src/ecrow/` | rule reader, devices and their test cells, row frame, GDS and LEF writers, corner array, characteriser and Verilog writer |
+| `src/ecrow/rules.toml` | the template's rule table, with the routing layers and vias of the technology LEF |
+| `src/ecrow/` | rule reader, devices and their test cells, row frame, GDS, LEF and technology LEF writers, the abstract checks, corner array, block netlist, characteriser and Verilog writer |
 | `src/ecrow/cells/` | the layout source of each cell |
 | `cells/NAME/NAME.cdl` | hand-written schematics |
 | `cells/NAME/NAME.behaviour.v` | hand-written Verilog behaviour, without delays |
 | `lib/` | committed Liberty files at both corners, written by `ecrow.characterise` |
 | `verilog/` | committed Verilog views with their `specify` delays, written by `ecrow.verilog` |
 | `lef/` | committed LEF abstracts and the site, written by `ecrow.lef` |
+| `tech/` | the committed technology LEF `ecrow.tlef`, written by `ecrow.techlef` |
+| `block/` | the example block's OpenROAD flow and its GDS streamer |
 | `primitives/` | hand-written schematics of the device test cells |
 | `signoff/` | sign-off configurations of the library and the device test cells, the locked specification and the open items |
 | `doc/` | user guide |
 | `tests/` | unit tests and their cases |
-| `tests/faults/` | the patches of the planted faults that `signoff/ecrow.toml` and `signoff/primitives.toml` list |
+| `tests/faults/` | the patches of the planted faults that `signoff/ecrow.toml` and `signoff/primitives.toml` list (the two LEF faults are caught by `make lefcheck` and `make access`) |
 | `benches/` | ngspice delay benches and their runner, and the device drive bench |
