@@ -19,12 +19,12 @@ First review
      - The LEF writer wrote ``CLASS CORE TIEHILO`` for ``ecrow__conb_1``. OpenROAD stops on the token and drops the whole LEF file, so the block cannot link. The LEF/DEF reference allows only TIEHIGH and TIELOW under CORE.
      - serious
      - ``ecrow__conb_1`` is written as CLASS CORE, as the kit's own conb_1 is, and the README gives the reason.
-     - The LEF writer refuses any CLASS outside the LEF reference's list (``tests/test_lef.py``). Not built yet: OpenROAD reading every cell LEF in the block flow.
+     - The LEF writer refuses any CLASS outside the LEF reference's list (``tests/test_lef.py``), ``ecrow.lefcheck`` refuses it in every committed LEF, and the block flow reads every cell LEF in OpenROAD.
    * - 2
      - The Release 2 block was to be placed at 60 % utilisation with no fill cell. A gap of one or two sites leaves nwell, hvi and hvntm 0.48 um or 0.96 um apart, which breaks nwell.2a (1.27 um), hvi.2a and hvntm.2 (0.7 um), and in Magic's deck nwell.8 (2.0 um) and nwell.4 for an untapped island.
      - serious
      - ``ecrow__fill_1`` and ``ecrow__fill_2`` are brought forward into Release 2, and the block flow fills every free site before routing.
-     - signoff's abutment and drc checks on ``ecrow__fill_1`` and ``ecrow__fill_2``. Not built yet: signoff's routed check (both DRC decks) on ``ecrow_reg8``.
+     - signoff's abutment and drc checks on ``ecrow__fill_1`` and ``ecrow__fill_2``, and signoff's routed check (both DRC decks) on ``ecrow_reg8``, whose flow fills every free site.
    * - 3
      - The FET arrays for DRC were bare three by two arrays. Magic's full deck flags n diffusion with no p-tap within 15 um (LU.2), a pfet array also breaks LU.3 and nwell.4, and an untapped body floats in LVS.
      - serious
@@ -34,12 +34,12 @@ First review
      - Pins were to be compared with Magic's plain ``lef write``, which puts all metal connected to a label into the pin (a bar with an li1 leg comes out as three rectangles, and VGND gains its li1 rail), so the comparison fails on the first cell.
      - serious
      - A pin is its drawn pin shape alone, the rest of its net goes into OBS, and the comparison runs against ``lef write -pinonly``, which the test names.
-     - The LEF writer writes the pin bars alone and the rest of each net as OBS (``tests/test_lef.py``). Not built yet: the LEF agreement test against Magic's ``lef write -pinonly`` on every cell.
+     - The LEF writer writes the pin bars alone and the rest of each net as OBS (``tests/test_lef.py``), and ``tests/test_lef_magic.py`` compares every cell's LEF with Magic's ``lef write -pinonly``. The tap cell's case is a listed miss, because Magic grows pwell below the cell into VGND (row ``brief:case:tap_pinonly_pwell``).
    * - 5
      - ``ecrow.access`` failed a pin only below two access points. An input bar over nine free met1 tracks that loses one point to a grown OBS still has eight, so the planted fault is not caught.
      - serious
      - The check also counts each pin's points from the GDS and fails any pin whose LEF has fewer.
-     - Not built yet: the pin-access check with a unit case of an OBS over one of three points, and the fault ``obs_over_access``.
+     - ``ecrow.access`` with the unit case of an OBS over one of three points (``tests/test_access.py``), and the fault ``obs_over_access``, which signoff's faults check requires ``make access`` to catch.
    * - 6
      - One ngspice process per cell and corner, with 7 by 7 constraint tables and a 12-step bisection, needs about 2,800 transients a corner for ``ecrow__dlxtp_1`` alone. That process runs 11 to 26 minutes and cannot be split, and Releases 2 and 3 come to 100 to 200 CPU-minutes, past the 60 minute CI limit on 2 cores.
      - serious
@@ -162,7 +162,7 @@ Before the repair was drawn, one reviewer built the proposed tap implants (A) an
      - In a block's top row, whose top edge is VPWR, the nwell ends at 4.07 um, so p diffusion up to 3.865 um is enclosed by 0.205 um against Magic's 0.33 um (diff/tap.17). The KLayout deck has no such rule.
      - serious
      - The p band keeps its top at 3.74 um, so a pfet is at most 1.375 um in one finger.
-     - The rule table's band top, and signoff's drc on every cell. Not built yet: the routed block, whose top row is upright.
+     - The rule table's band top, signoff's drc on every cell, and signoff's routed check on ``ecrow_reg8``, whose top row is upright.
    * - 2
      - A p strip ending at 3.865 um puts its poly end cap at 3.995 um, 0.15 um from the poly of the flipped row above (poly.2, 0.21 um, both decks).
      - serious
@@ -207,7 +207,7 @@ The repair as drawn was reviewed by one reviewer who had the requirements of the
      - A logic cell at the very end of a row, with no tap or fill cell beyond it, leaves its p diffusion 0.185 um inside the nwell's side edge against Magic's 0.33 um (diff/tap.17).
      - serious
      - Every row must begin and end with a tap or fill cell, whose nwell encloses nothing closer than 0.33 um to the side.
-     - Not built yet: the block flow's end cells and signoff's routed check (row ``brief:case:row_ends``).
+     - The block flow places ``ecrow__tap_1`` at both ends of every row, and signoff's routed check judges ``ecrow_reg8`` in Magic's full rules.
 
 The cases that held were: signoff's drc, abutment and lvs on the change; tap cells stacked in three to five rows at every site offset from -3 to +3, with taps at the top and bottom rows of the stack; the same with the new inverter and with fill_1; 13 random arrays of one to nine rows, with random flips, taps at the row ends and the new inverter in seven of them; two random arrays of seven and six rows through netgen; and the new inverter in a block's top row beside a tap and beside a mirrored inverter. None of these placements, which include partial overlaps that the corner array does not place, gave a violation.
 

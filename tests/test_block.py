@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ecrow import block, cells, gds, layers
+from ecrow import block, cells, gds, layers, output
 from ecrow import rules as table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,7 +23,7 @@ def prove(tmp_path, netlist):
     """Run Yosys's SAT proof that q equals d and id holds its value; return its exit status and output."""
     if not shutil.which("yosys"):
         pytest.fail("yosys is not on PATH")
-    path = block.write(tmp_path / "block.v", block.verilog(netlist))
+    path = output.replace(tmp_path / "block.v", block.verilog(netlist))
     behaviours = " ".join(str(ROOT / "cells" / name / f"{name}.behaviour.v") for name in sorted(netlist.masters()))
     value = f"{len(block.IDENTITY)}'b{block.IDENTITY}"
     script = (f"read_verilog {behaviours}; read_verilog {path}; hierarchy -check -top {netlist.name}; "

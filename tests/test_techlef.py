@@ -4,6 +4,7 @@ import copy
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -11,7 +12,7 @@ from ecrow import rules as table
 from ecrow import techlef
 
 RULES = table.load()
-COMMITTED = techlef.Path(__file__).resolve().parents[1] / "tech" / "ecrow.tlef"
+COMMITTED = Path(__file__).resolve().parents[1] / "tech" / "ecrow.tlef"
 
 
 def layer_block(text, name):

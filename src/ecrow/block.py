@@ -1,12 +1,11 @@
 """Example block netlist."""
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ecrow import cells
+from ecrow import cells, output
 from ecrow import rules as table
 
 NAME = "ecrow_reg8"
@@ -140,19 +139,6 @@ def settings(rules=None):
     return "\n".join(lines) + "\n"
 
 
-def write(path, text):
-    """Write a file beside its target, read it back, then rename it into place."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}.partial")
-    partial.write_text(text)
-    if partial.read_text() != text:
-        partial.unlink()
-        raise OSError(f"{path}: the written file does not read back equal")
-    os.replace(partial, path)
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the example block's structural Verilog")
     parser.add_argument("--out", default="build/block", help="folder for the Verilog and the flow settings")
@@ -161,8 +147,8 @@ def main(argv=None):
     try:
         netlist = build()
         check(netlist)
-        path = write(out / f"{NAME}.v", verilog(netlist))
-        write(out / "settings.tcl", settings())
+        path = output.replace(out / f"{NAME}.v", verilog(netlist))
+        output.replace(out / "settings.tcl", settings())
     except (OSError, ValueError, table.RulesError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1

@@ -1,13 +1,12 @@
 """LEF abstract writer."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from ecrow import cells, layers
+from ecrow import cells, layers, output
 from ecrow import rules as table
 
 # Pin layers by use
@@ -250,13 +249,6 @@ def site_text():
     ]) + "\n"
 
 
-def _replace(path, text):
-    """Write a file under a temporary name, then rename it into place."""
-    partial = path.with_name(f".{path.name}.partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
 def write(name, gds, out, cell_class=None, directions=None):
     """Write out/NAME.lef from the GDS, or remove it when the layout is refused.
 
@@ -276,7 +268,7 @@ def write(name, gds, out, cell_class=None, directions=None):
         cell_class = module.CLASS if cell_class is None else cell_class
         directions = module.PINS if directions is None else directions
     text = header(f"build/gds/{name}.gds") + macro(gds, name, cell_class, directions) + "\nEND LIBRARY\n"
-    _replace(path, text)
+    output.replace(path, text)
     return path
 
 
@@ -288,7 +280,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    _replace(out / "ecrow_site.lef", site_text())
+    output.replace(out / "ecrow_site.lef", site_text())
     failed = 0
     for name in args.names or cells.NAMES:
         try:

@@ -1,10 +1,9 @@
 """Technology LEF writer."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
+from ecrow import output
 from ecrow import rules as table
 
 COMMAND = "python -m ecrow.techlef"
@@ -100,17 +99,8 @@ def text(rules=None):
 
 
 def write(path, rules=None):
-    """Write the technology LEF beside its target, read it back, then rename it into place."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    content = text(rules)
-    partial = path.with_name(f".{path.name}.partial")
-    partial.write_text(content)
-    if partial.read_text() != content:
-        partial.unlink()
-        raise OSError(f"{path}: the written technology LEF does not read back equal")
-    os.replace(partial, path)
-    return path
+    """Write the technology LEF whole, or raise OSError and leave no file."""
+    return output.replace(path, text(rules))
 
 
 def main(argv=None):
