@@ -42,7 +42,7 @@ The margin keeps the tap cell's psdm (0.38 um below its outline) and the IO pins
 Results
 -------
 
-The figures come from ``make block`` and ``signoff run signoff/ecrow.toml --only routed`` on the working tree of commit ``RUN_COMMIT``.
+The figures come from ``make block`` and signoff's routed check in the run of ``.ci/run`` on a clean clone of commit ``dd41200``. The DEF of that run and of a run in the working tree are equal, and the access points below were counted from it.
 
 ======================  ===============================================================================
 Figure                  Value

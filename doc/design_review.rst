@@ -29,7 +29,7 @@ First review
      - The FET arrays for DRC were bare three by two arrays. Magic's full deck flags n diffusion with no p-tap within 15 um (LU.2), a pfet array also breaks LU.3 and nwell.4, and an untapped body floats in LVS.
      - serious
      - Every primitive test cell and array carries its own taps within 15 um, the FETs inside a guard ring, with the body labelled as a port.
-     - Not built yet: signoff's drc and lvs checks on the Release 1 primitives (``signoff/primitives.toml``).
+     - signoff's drc and lvs checks on the Release 1 primitives (``signoff/primitives.toml``), on the GDS and on the .mag.
    * - 4
      - Pins were to be compared with Magic's plain ``lef write``, which puts all metal connected to a label into the pin (a bar with an li1 leg comes out as three rectangles, and VGND gains its li1 rail), so the comparison fails on the first cell.
      - serious
@@ -44,7 +44,7 @@ First review
      - One ngspice process per cell and corner, with 7 by 7 constraint tables and a 12-step bisection, needs about 2,800 transients a corner for ``ecrow__dlxtp_1`` alone. That process runs 11 to 26 minutes and cannot be split, and Releases 2 and 3 come to 100 to 200 CPU-minutes, past the 60 minute CI limit on 2 cores.
      - serious
      - A job is one table of one cell at one corner, queued over all cores. Constraint tables are 3 by 3 with a bracketed search of at most 6 steps, seeded from the neighbouring point. The simulation step is fixed in the rule table, and the CI budget is measured on 8 and on 2 cores.
-     - Not built yet: the characteriser, and the timed CI run on 2 cores (``taskset -c 0,1``) kept in ``doc/budget.rst``.
+     - The characteriser's job queue (``doc/characterisation.rst``), and the timed CI runs on 8 and on 2 cores (``taskset -c 0,1``) kept in ``doc/budget.rst``. Not built yet: the constraint search, which comes with the latches.
    * - 7
      - With every gate on a 0.24 um grid, the contacted gate pitch of 0.78 um rounds up to 0.96 um. A conventional positive latch then needs 9.60 um against the 8.16 um (17 sites) of its area row, and ``ecrow__dlclkp_1`` needs 22 sites against 21.
      - serious
@@ -54,7 +54,7 @@ First review
      - A layout-source fault is planted in a copy of the project. If the build runs the package from the original tree, the copy rebuilds unpatched layout and the GATE and CLK swap passes LVS.
      - moderate
      - Every build step runs the package from the tree that it sits in.
-     - The Makefile runs every step with ``PYTHONPATH=$(CURDIR)/src``. Not built yet: the layout-source faults ``icg_gate_clk_swapped`` and ``via_cut_removed``, which must go from pass to fail.
+     - The Makefile runs every step with ``PYTHONPATH=$(CURDIR)/src``, and the layout-source fault ``via_cut_removed`` goes from pass to fail in signoff's faults check on ``signoff/primitives.toml``. Not built yet: the fault ``icg_gate_clk_swapped``.
    * - 9
      - The plan's met1 rails, 0.48 um wide and centred on the cell edge, and taps straddling the rail put metal and implant outside the outline. The locked area row ``inv_1_area`` is measured on the layout's bounding box and failed at 6.552 um2 against 5.8608 um2.
      - serious
