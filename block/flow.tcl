@@ -1,6 +1,4 @@
 # ecrow example block flow
-# Run with openroad -exit -no_init block/flow.tcl, with BLOCK_DIR holding the netlist and settings.tcl that
-# python -m ecrow.block writes, BLOCK_TLEF the technology LEF and BLOCK_LEF the cell LEFs.
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -11,6 +9,8 @@ proc step {name} {
     puts "== flow: $name"
 }
 
+# Take the inputs that make block sets
+# BLOCK_DIR holds the netlist and settings.tcl that python -m ecrow.block writes.
 foreach key {BLOCK_DIR BLOCK_TLEF BLOCK_LEF BLOCK_LIB} {
     if {![info exists ::env($key)] || $::env($key) eq ""} { fail "$key is not set" }
 }
@@ -72,13 +72,17 @@ set_routing_layers -signal $block_signal_layers
 global_route
 set report [file join $dir drc.rpt]
 detailed_route -output_drc $report -or_seed 1 -verbose 0
-set violations 0
-if {[file exists $report]} {
-    set handle [open $report]
-    set violations [llength [regexp -all -inline {violation type} [read $handle]]]
-    close $handle
-}
+set violations [detailed_route_num_drvs]
 if {$violations > 0} { fail "the router left $violations violations (see $report)" }
+
+# Refuse any signal net with two or more pins and no wire
+set unrouted {}
+foreach net [[ord::get_db_block] getNets] {
+    if {[$net getSigType] in {POWER GROUND}} { continue }
+    if {[$net getITermCount] + [$net getBTermCount] < 2} { continue }
+    if {[$net getWire] eq "NULL"} { lappend unrouted [$net getName] }
+}
+if {[llength $unrouted] > 0} { fail "[llength $unrouted] nets are not routed: [lrange $unrouted 0 4]" }
 
 # Write the database and the DEF
 step write
