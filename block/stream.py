@@ -8,20 +8,20 @@ from pathlib import Path
 import klayout.db as db
 
 from ecrow import layers
+from ecrow.rules import ROUTING_LAYERS, VIAS
 
-# DEF layers, their cut names and the GDS purposes they are written on
-METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
-CUTS = ["mcon", "via", "via2", "via3", "via4"]
-WIRING = "NET,SPNET,VIA,PIN,LEFPIN,FILL,LEFOBS,OBS"
+# DEF purposes written on a layer's drawing datatype
+# The cells come from their GDS, so no LEF geometry is mapped.
+WIRING = "NET,SPNET,VIA,PIN"
 
 
 def map_text():
     """KLayout's LEF/DEF layer map for the kit's GDS numbers."""
     lines = []
-    for name in METALS + CUTS:
+    for name in ROUTING_LAYERS + VIAS:
         layer, datatype = layers.number(name)
         lines.append(f"{name} {WIRING} {layer} {datatype}")
-        if name in METALS:
+        if name in ROUTING_LAYERS:
             label_layer, label_type = layers.number(name, "label")
             lines.append(f"NAME {name}/PIN {label_layer} {label_type}")
     boundary = layers.number("prBoundary")
