@@ -35,7 +35,7 @@ Routing         met1 to met5, with li1 for the pins only, and no violation left 
 Output          ``build/block/ecrow_reg8.odb`` and ``ecrow_reg8.def``
 ==============  =================================================================================================
 
-The margin keeps the tap cell's psdm (0.38 um below its outline) and the IO pins inside the die. The taps at the row ends also keep logic cells away from the ends, where Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) would fail.
+The margin keeps the tap cell's psdm (0.38 um below its outline), the nwell and hvi of the top row (0.1 um above its outline) and the IO pins inside the die. The taps at the row ends also keep logic cells away from the ends, where Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) would fail.
 
 ``block/stream.py`` then writes ``build/block/ecrow_reg8.gds`` with KLayout. It reads the DEF over the LEFs, takes every cell from its own GDS, and writes the routing on the kit's GDS layers. signoff's routed check compares each cell in that GDS with the cell as now drawn.
 

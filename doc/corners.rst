@@ -27,6 +27,13 @@ Tiles of one rail are laid side by side in a band of two rows, 24 tiles a band. 
 
 With the five cells of Release 2 drawn so far (run of commit 13c4e25) the array holds 744 tiles in 95 rows, 155 um by 387 um.
 
+Edge array
+----------
+
+The edge array ``ecrow_edges`` holds the placements that the corner array leaves out at the edges of a block. It has four rows. The bottom row is flipped and the top row upright, so VPWR runs along both outer edges, as it does in a block whose bottom row is flipped and whose top row is upright. Each outer row holds every row cell as drawn and mirrored, so that every cell's nwell and hvi reach past the array's outline with nothing beyond them. The two middle rows meet at VPWR with three pairs of ``ecrow__inv_1`` on the same sites (both as drawn, both mirrored, one of each), so their band-filling pfets face each other with the gates at the same x and the end caps 0.21 um apart.
+
+``make`` writes it beside the corner array, and ``signoff/ecrow.toml`` lists it as a second ``[[cell]]`` with ``row = false``. The fault ``nwell_stops_at_vpwr`` draws the nwell and hvi of every cell only up to the VPWR edge, and signoff's faults check requires the drc check to fail on it. In a trial run of that fault, Magic's diff/tap.17 flagged every row cell in signoff's placement between taps and 32 places along the outer edges of the edge array, while the corner array, whose outer edges are VGND, stayed clean.
+
 Results
 -------
 

@@ -211,6 +211,58 @@ The repair as drawn was reviewed by one reviewer who had the requirements of the
 
 The cases that held were: signoff's drc, abutment and lvs on the change; tap cells stacked in three to five rows at every site offset from -3 to +3, with taps at the top and bottom rows of the stack; the same with the new inverter and with fill_1; 13 random arrays of one to nine rows, with random flips, taps at the row ends and the new inverter in seven of them; two random arrays of seven and six rows through netgen; and the new inverter in a block's top row beside a tap and beside a mirrored inverter. None of these placements, which include partial overlaps that the corner array does not place, gave a violation.
 
+Review of the band-filling pfet
+-------------------------------
+
+The band-filling pfet lets a pfet that fills the p band reach 3.835 um, with the nwell and hvi of every cell 0.1 um past VPWR. It replaces the fix of entry 1 of the review of the repair plan, which held every p strip at 3.74 um. Entries 1 and 2 below were raised with the change. The change was then reviewed by one reviewer who had its requirements and the change in the working tree (the rule-table keys, the frame, the inverter with W = 1.47 um and the edge array). The reviewer built cases in a copy and ran the kit's KLayout deck and Magic's full rules on each, through signoff's drc. Entry 7 was found by the first whole signoff run of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 0.42 um p strip placed against 3.835 um leaves 0.10 um below the 3.555 um contact line for a 0.17 um contact, so it has no signal contact.
+     - serious
+     - Only a strip that fills the band from its bottom may reach 3.835 um. Every narrower strip keeps its top at or below 3.74 um, and the rule table holds a least-width strip there to one signal contact.
+     - ``tests/test_rules.py`` (the relation just inside and 0.005 um past it, and the table with the band's top at 3.835 um, which is refused with the 0.10 um) and ``tests/test_sticks.py`` (the inverter's 0.42 um strip under the same table).
+   * - 2
+     - Raised to 3.835 um, pfets of 0.74 to 0.83 um and 1.08 to 1.17 um lose one signal contact. Worked on the 5 nm grid, the ranges are 0.735 to 0.825 um and 1.075 to 1.165 um, and 0.42 to 0.485 um lose their only contact.
+     - moderate
+     - Same as 1.
+     - ``tests/test_sticks.py`` counts the signal contacts of every p strip from 0.42 to 1.375 um at both tops and holds the three ranges.
+   * - 3
+     - The committed Liberty and Verilog views still described the inverter with its 1.375 um pfet. signoff's arcs check failed 4 of 24 items (tt, rise at 0.05 ns and 160 fF: table 1349 ps, simulation 1269 ps).
+     - serious
+     - The views were written again and committed with the change.
+     - signoff's arcs and rebuilt checks, which CI runs on the views that it has just built.
+   * - 4
+     - The block's GDS in the working tree was older than the change, so a routed check there judged the old cells.
+     - moderate
+     - The block was built again. CI always builds it from source before the routed check.
+     - signoff's routed check in ``.ci/run`` on a clean clone.
+   * - 5
+     - The template page held a placeholder row for the inverter's new delays.
+     - minor
+     - The row was filled from the run that it names.
+     - ``tests/test_docs.py`` holds the page to its generator.
+   * - 6
+     - No relation held the p diffusion spacing across VPWR, 2 x (4.07 - 3.835) = 0.47 um. A table with FET margins of 0.25 um and a diffusion spacing of 0.5 um was accepted.
+     - minor
+     - The rule table keeps twice the distance from the band-filling top to VPWR at or above the diffusion spacing.
+     - ``tests/test_rules.py``, with the spacing at 0.47 um and 0.005 um past it.
+   * - 7
+     - signoff's spec check measures an area row on the layout's bounding box, which now takes in the wells past VPWR: 6.0048 um2 for ``ecrow__inv_1`` and 10.008 um2 for ``ecrow__conb_1``, against rows of 5.8608 and 9.768 um2. The drawn checks of the same run give ``ecrow__inv_1.area_um2`` as the outline's 5.8608 um2.
+     - serious
+     - None in the design, because the cells' outlines and sites are unchanged. The two rows stay open as ``tool:`` rows in ``signoff/pending``.
+     - ``make area`` holds each drawn cell's outline to its area row (``ecrow.area``, with its tests in ``tests/test_area.py``).
+
+The cases that held were: every partial overlap across VPWR and VGND of ``ecrow__inv_1``, ``ecrow__conb_1`` and ``ecrow__tap_1`` at every site offset, in all four pairs of flips (408 pairs in 53 rows); a test cell with a 0.42 um pfet against 3.74 um facing the three cells and itself across VPWR at every offset (204 pairs), and the same with its drain contacts moved above the contact line, which both decks flagged as li.3; and the block's committed placement streamed again with the new cells, whose upright top row puts the nwell 57.08 um up in a die 64.195 um high, through signoff's routed check. The reviewer also worked by hand the end caps across VPWR (0.21 um apart), the nwell above a band-filling pfet (0.335 um against 0.33 um) and the li1 of a contact at the line (0.17 um from the rail li1), and read that the LEF keeps its size and carries no nwell. The reviewer did not run lvs, pex, the block flow or the unit tests.
+
 Review of the device templates
 ------------------------------
 

@@ -39,12 +39,52 @@ def test_width_is_whole_sites(drawn, name):
     assert table.sites(RULES, (x1 - x0) / 1000) == cells.module(name).SITES
 
 
-@pytest.mark.parametrize("name", ["ecrow__inv_1", "ecrow__conb_1", "ecrow__fill_1", "ecrow__fill_2"])
-def test_nothing_outside_the_outline(drawn, name):
+# Shapes allowed past the outline, as (below VGND, above VPWR) in nm
+# nwell and hvi reach the overhang past VPWR in every cell, and the tap cell's psdm reaches below VGND.
+OVERHANG = nm(RULES.wells.overhang)
+PAST_OUTLINE = {layers.number("nwell"): (0, OVERHANG), layers.number("hvi"): (0, OVERHANG)}
+TAP_PAST_OUTLINE = {layers.number("psdm"): (-nm(RULES.implants.psdm_bottom_tap), 0)}
+
+
+def past_outline(cell, name):
+    """Every shape past the outline that the template does not allow, as (layer, datatype, below, above, sides)."""
+    allowed = PAST_OUTLINE | (TAP_PAST_OUTLINE if name == "ecrow__tap_1" else {})
+    (_, _, width, _), = boxes(cell, "prBoundary")
+    found = []
+    for polygon in cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        x0, y0, x1, y1 = (round(value * 1000) for value in (x0, y0, x1, y1))
+        below, above, sides = max(0, -y0), max(0, y1 - HEIGHT), x0 < 0 or x1 > width
+        low, high = allowed.get((polygon.layer, polygon.datatype), (0, 0))
+        if sides or below > low or above > high:
+            found.append((polygon.layer, polygon.datatype, below, above, sides))
+    return found
+
+
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_only_wells_and_tap_implant_pass_the_outline(drawn, name):
+    found = past_outline(drawn[name], name)
+    print(f"{name}: {len(found)} shapes past the outline that the template does not allow")
+    assert found == []
+
+    # Both wells reach exactly the overhang over the whole width
     (_, _, width, _), = boxes(drawn[name], "prBoundary")
-    (bx0, by0), (bx1, by1) = drawn[name].bounding_box()
-    assert round(bx0 * 1000) >= 0 and round(by0 * 1000) >= 0
-    assert round(bx1 * 1000) <= width and round(by1 * 1000) <= HEIGHT
+    for layer in ("nwell", "hvi"):
+        assert any(x0 == 0 and x1 == width and y1 == HEIGHT + OVERHANG for x0, _, x1, y1 in boxes(drawn[name], layer))
+
+
+# Move one shape of inv_1 past its outline, and raise the nwell one grid step further
+@pytest.mark.parametrize("layer, y0, y1, fails", [
+    ("nwell", 3000, HEIGHT + OVERHANG, False), ("nwell", 3000, HEIGHT + OVERHANG + 5, True),
+    ("hvi", 3000, HEIGHT + OVERHANG + 5, True), ("li1", 3000, HEIGHT + 5, True), ("psdm", -5, 200, True),
+])
+def test_shape_past_the_outline_is_found(drawn, layer, y0, y1, fails):
+    cell = drawn["ecrow__inv_1"].copy("moved")
+    cell.add(gdstk.rectangle((0.2, y0 / 1000), (0.4, y1 / 1000), layer=layers.number(layer)[0],
+                             datatype=layers.number(layer)[1]))
+    found = past_outline(cell, "ecrow__inv_1")
+    print(f"{layer} from {y0} to {y1} nm: {found}")
+    assert bool(found) == fails
 
 
 @pytest.mark.parametrize("name", cells.NAMES)
@@ -74,7 +114,8 @@ def test_devices_in_their_bands(drawn, name):
         if y1 <= nwell:
             assert nm(RULES.bands.ndiff_bottom) <= y0 and y1 <= nm(RULES.bands.ndiff_top)
         else:
-            assert nm(RULES.bands.pdiff_bottom) <= y0 and y1 <= nm(RULES.bands.pdiff_top)
+            top = nm(RULES.bands.pdiff_fill_top if y0 == nm(RULES.bands.pdiff_bottom) else RULES.bands.pdiff_top)
+            assert nm(RULES.bands.pdiff_bottom) <= y0 and y1 <= top
 
 
 def inside(inner, outer):
@@ -146,7 +187,7 @@ def test_inverter_pfet_fills_the_p_band(drawn):
     cell = drawn["ecrow__inv_1"]
     nwell = nm(RULES.wells.nwell_bottom)
     pdiff = [box for box in boxes(cell, "diff") if box[1] >= nwell]
-    assert [(y0, y1) for _, y0, _, y1 in pdiff] == [(nm(RULES.bands.pdiff_bottom), nm(RULES.bands.pdiff_top))]
+    assert [(y0, y1) for _, y0, _, y1 in pdiff] == [(nm(RULES.bands.pdiff_bottom), nm(RULES.bands.pdiff_fill_top))]
 
     # Source contacts as many as fit, drain contacts below the contact line
     rail = rail_of(cell)

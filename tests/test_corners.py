@@ -191,3 +191,81 @@ def test_gds_labels_every_rail(tmp_path):
     found = sorted((round(label.origin[1] * 1000), label.text) for label in top.labels)
     assert found == [(edge * HEIGHT_NM, "VGND" if edge % 2 == 0 else "VPWR") for edge in range(array.rows + 1)]
     print(f"{array.rows} rows, rails {[text for _, text in found]}")
+
+
+# Edge array
+
+@pytest.fixture(scope="module")
+def edges():
+    built = corners.edge_plan()
+    print(f"edge array: {built.rows} rows, {built.length} sites")
+    return built
+
+
+@pytest.fixture(scope="module")
+def edges_flat(edges, tmp_path_factory):
+    path = corners.write_gds(edges, tmp_path_factory.mktemp("edges") / "edges.gds", corners.EDGES)
+    top, = gdstk.read_gds(str(path)).top_level()
+    return top, top.copy("flat").flatten()
+
+
+def test_edge_array_rows_are_filled_and_tapped(edges):
+    pitch = math.floor(RULES.taps.max_pitch / RULES.site.width)
+    rows = rows_of(edges.places)
+    assert sorted(rows) == [0, 1, 2, 3]
+    for row, found in rows.items():
+        site = 0
+        for place in found:
+            assert place.site == site, f"row {row}: gap or overlap at site {site}"
+            site += SITES[place.cell]
+        assert site == edges.length
+        taps = [place.site for place in found if place.cell == corners.TAP]
+        assert taps[0] == 0 and taps[-1] == edges.length - SITES[corners.TAP]
+        assert max(b - a for a, b in zip(taps, taps[1:])) <= pitch
+    print(f"4 rows of {edges.length} sites, taps within {pitch} sites")
+
+
+def test_edge_array_outer_rows_hold_every_cell_both_ways(edges):
+    rows = rows_of(edges.places)
+    for row, kinds in ((0, ("FS", "S")), (3, ("N", "FN"))):
+        placed = {(place.cell, corners.orientation(place.row + 1, place.flipped)) for place in rows[row]}
+        wanted = {(name, kind) for name in cells.NAMES for kind in kinds}
+        print(f"row {row}: {len(wanted)} cells and orientations")
+        assert wanted <= placed
+
+
+def test_edge_array_has_vpwr_and_wells_on_both_outer_edges(edges, edges_flat):
+    top, flat = edges_flat
+    assert top.name == corners.EDGES
+    found = sorted((round(label.origin[1] * 1000), label.text) for label in top.labels)
+    assert [text for _, text in found] == ["VPWR", "VGND", "VPWR", "VGND", "VPWR"]
+    overhang = round(RULES.wells.overhang * 1000)
+    for layer in ("nwell", "hvi"):
+        shapes = [p.bounding_box() for p in flat.polygons if (p.layer, p.datatype) == layers.number(layer)]
+        low = min(round(box[0][1] * 1000) for box in shapes)
+        high = max(round(box[1][1] * 1000) for box in shapes)
+        print(f"{layer} from {low} to {high} nm")
+        assert (low, high) == (-overhang, 4 * HEIGHT_NM + overhang)
+
+
+def test_edge_array_faces_band_filling_gates_across_vpwr(edges, edges_flat):
+    _, flat = edges_flat
+    assert len(edges.pairs) == 3
+    edge = 2 * HEIGHT_NM
+    poly = [p.bounding_box() for p in flat.polygons if (p.layer, p.datatype) == layers.number("poly")]
+    for tile, lower, upper in edges.pairs:
+        assert (lower.row, upper.row, lower.site) == (1, 2, upper.site)
+        x0, x1 = lower.site * SITE_NM, (lower.site + SITES[lower.cell]) * SITE_NM
+        caps = {}
+        for (bx0, by0), (bx1, by1) in poly:
+            box = tuple(round(value * 1000) for value in (bx0, by0, bx1, by1))
+            if x0 <= box[0] and box[2] <= x1 and abs(box[3] - edge) < 300:
+                caps["below"] = box
+            if x0 <= box[0] and box[2] <= x1 and abs(box[1] - edge) < 300:
+                caps["above"] = box
+        gap = caps["above"][1] - caps["below"][3]
+        print(f"{tile.lower_flipped}/{tile.upper_flipped}: gates at {caps['below'][0]} and {caps['above'][0]} nm, "
+              f"end caps {gap} nm apart")
+        if tile.lower_flipped == tile.upper_flipped:
+            assert caps["below"][0] == caps["above"][0]
+        assert gap == round(RULES.draw.poly_space * 1000)

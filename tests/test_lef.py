@@ -184,17 +184,17 @@ def test_inv_1_antenna_hand_count(tmp_path):
     path = built_cell("ecrow__inv_1", tmp_path)
     pins = parse(lef.write("ecrow__inv_1", path, tmp_path / "lef").read_text())["pins"]
 
-    # Count both gates 0.5 long on 0.75 and 1.375 of diffusion
-    gate = (0.75 + 1.375) * 0.5
+    # Count both gates 0.5 long on 0.75 and 1.47 of diffusion
+    gate = (0.75 + 1.47) * 0.5
 
     # Count each drain from its gate edge to the diffusion end
     # The drain is gate space, contact and end margin long (0.055 + 0.17 + 0.06) on the whole device width,
     # whatever its contact window holds.
-    drain = (0.055 + 0.17 + 0.06) * (0.75 + 1.375)
+    drain = (0.055 + 0.17 + 0.06) * (0.75 + 1.47)
     print(f"ecrow__inv_1: A {pins['A']['ANTENNAGATEAREA']} (hand {gate:.4f}), "
           f"Y {pins['Y']['ANTENNADIFFAREA']} (hand {drain:.4f})")
-    assert pins["A"]["ANTENNAGATEAREA"] == f"{gate:.4f}" == "1.0625"
-    assert pins["Y"]["ANTENNADIFFAREA"] == f"{drain:.4f}" == "0.6056"
+    assert pins["A"]["ANTENNAGATEAREA"] == f"{gate:.4f}" == "1.1100"
+    assert pins["Y"]["ANTENNADIFFAREA"] == f"{drain:.4f}" == "0.6327"
 
 
 # Size

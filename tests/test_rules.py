@@ -120,6 +120,11 @@ def p_contact_line(table):
     return table.site.height - table.rails.li1_width / 2 - table.draw.li1_space - table.draw.li1_licon_end
 
 
+def narrow_strip_top(table):
+    """The highest top of the p band at which a least-width strip keeps one signal contact."""
+    return table.bands.contact_p_top + table.devices.w_min - table.draw.diff_licon_side - table.draw.licon
+
+
 # List each relation at its limit
 # Each entry: id, section, key, limit, step to the inside value, step to the value past it, words of the message.
 # The met1 wire widens on both sides of its track, so its steps are doubled.
@@ -148,7 +153,12 @@ RELATIONS = [
 
     ("nwell_on_ndiff", "wells", "nwell_bottom", lambda r: r.bands.ndiff_top, G, 0, "out of order"),
     ("nwell_on_pdiff", "wells", "nwell_bottom", lambda r: r.bands.pdiff_bottom, -G, 0, "out of order"),
-    ("pdiff_cap_on_edge", "bands", "pdiff_top", lambda r: r.site.height - r.draw.poly_endcap - r.draw.poly_space / 2, 0, G, "across VPWR"),
+    ("pdiff_fill_cap_on_edge", "bands", "pdiff_fill_top", lambda r: r.site.height - r.draw.poly_endcap - r.draw.poly_space / 2, 0, G, "across VPWR"),
+    ("pdiff_fill_under_band", "bands", "pdiff_fill_top", lambda r: r.bands.pdiff_top, 0, -G, "band-filling p strip's top"),
+    ("narrow_p_strip_contact", "bands", "pdiff_top", narrow_strip_top, 0, G, "below the contact line"),
+    ("overhang_short", "wells", "overhang", lambda r: r.bands.pdiff_fill_top + r.primitives.nwell_enclosure - r.site.height, 0, -G, "less than the nwell enclosure"),
+    ("nwell_enclosure_over", "primitives", "nwell_enclosure", lambda r: r.site.height + r.wells.overhang - r.bands.pdiff_fill_top, 0, G, "less than the nwell enclosure"),
+    ("overhang_past_flipped_row", "wells", "overhang", lambda r: r.site.height - r.wells.nwell_bottom, 0, G, "flipped row's nwell"),
     ("n_band_narrow", "bands", "ndiff_top", lambda r: r.bands.ndiff_bottom + r.devices.w_min, 0, -G, "narrower than the least device width"),
     ("p_band_narrow", "bands", "pdiff_bottom", lambda r: r.bands.pdiff_top - r.devices.w_min, 0, G, "narrower than the least device width"),
     ("w_min_over_n_band", "devices", "w_min", lambda r: r.bands.ndiff_top - r.bands.ndiff_bottom, 0, G, "narrower than the least device width"),
@@ -171,8 +181,8 @@ RELATIONS = [
     ("rail_li1_wide", "rails", "li1_width", lambda r: 2 * (r.bands.contact_n_bottom - r.draw.li1_licon_end - r.draw.li1_space), 0, 2 * G, "of the VGND rail"),
     ("li1_space_wide", "draw", "li1_space", lambda r: r.bands.contact_n_bottom - r.draw.li1_licon_end - r.rails.li1_width / 2, 0, G, "of the VGND rail"),
     ("n_contact_over_band", "bands", "contact_n_bottom", lambda r: r.bands.ndiff_top - r.draw.diff_licon_side - r.draw.licon, 0, G, "no contact fits in the n band"),
-    ("p_contact_under_band", "bands", "contact_p_top", lambda r: r.bands.pdiff_bottom + r.draw.diff_licon_side + r.draw.licon, 0, -G, "no contact fits in the p band"),
-    ("p_cap_across_vpwr", "draw", "poly_space", lambda r: 2 * (r.site.height - r.bands.pdiff_top - r.draw.poly_endcap), 0, 2 * G, "across VPWR"),
+    ("p_contact_under_narrow_strip", "bands", "contact_p_top", lambda r: r.bands.pdiff_top - r.devices.w_min + r.draw.diff_licon_side + r.draw.licon, 0, -G, "below the contact line"),
+    ("p_cap_across_vpwr", "draw", "poly_space", lambda r: 2 * (r.site.height - r.bands.pdiff_fill_top - r.draw.poly_endcap), 0, 2 * G, "across VPWR"),
 
     ("met1_wire_over_pitch", "tracks.met1", "width", lambda r: r.tracks.met1.pitch - r.tracks.met1.spacing, 0, G, "do not fit"),
     ("met5_crowded", "tracks.met5", "spacing", lambda r: r.tracks.met5.pitch - r.tracks.met5.width, 0, G, "do not fit"),
@@ -271,10 +281,45 @@ def test_band_upside_down_fails(tmp_path, band):
     refused(tmp_path, text, "out of order")
 
 
+# Raise every p strip to the band-filling top
+# A least-width strip against 3.835 um keeps 0.10 um below the contact line for a 0.17 um contact.
+def test_narrow_p_strip_at_fill_top_fails(tmp_path):
+    top = BASE.bands.pdiff_fill_top
+    message = refused(tmp_path, edit("bands", "pdiff_top", number(top)), "below the contact line")
+    assert f"a 0.42 um p strip with its top at {top} um leaves 0.100 um below the contact line at 3.555 um" in message
+
+
+# Bring the band-filling top down to the band's, so that the nwell may stop at the edge but not below it
+@pytest.mark.parametrize("overhang, fails", [(0.0, False), (-G, True)])
+def test_overhang_below_the_edge_fails(tmp_path, overhang, fails):
+    text = edit("bands", "pdiff_fill_top", number(BASE.bands.pdiff_top))
+    text = edit("wells", "overhang", number(overhang), text)
+    print(f"overhang = {number(overhang)} with the band-filling top at {BASE.bands.pdiff_top} um")
+    if fails:
+        refused(tmp_path, text, "flipped row's nwell")
+    else:
+        read_text(tmp_path, text)
+
+
+# Widen the FET margins, so that only the diffusion spacing across VPWR meets its limit
+@pytest.mark.parametrize("step, fails", [(0, False), (G, True)])
+def test_p_diffusion_across_vpwr(tmp_path, step, fails):
+    text = edit("primitives", "margin", "0.25")
+    text = edit("primitives", "tap_margin", "0.25", text)
+    space = 2 * (BASE.site.height - BASE.bands.pdiff_fill_top) + step
+    text = edit("draw", "diff_space", number(space), text)
+    print(f"diff_space = {number(space)} with FET margins of 0.25 um")
+    if fails:
+        refused(tmp_path, text, "within the diffusion spacing")
+    else:
+        read_text(tmp_path, text)
+
+
 # Lower the p band so that only the n-band end cap meets its limit
 @pytest.mark.parametrize("step, fails", [(0, False), (G, True)])
 def test_n_cap_across_vgnd(tmp_path, step, fails):
     text = edit("bands", "pdiff_top", "3.44")
+    text = edit("bands", "pdiff_fill_top", "3.44", text)
     text = edit("taps", "ntap_top", "3.44", text)
     cap = BASE.bands.ndiff_bottom - BASE.draw.poly_space / 2 + step
     text = edit("draw", "poly_endcap", number(cap), text)

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from ecrow import devices, sticks
 from ecrow import rules as table
-from ecrow import sticks
+from ecrow.rules import nm
 from ecrow.sticks import StickError
 
 CASES = Path(__file__).parent / "cases" / "sticks"
@@ -174,7 +175,7 @@ def test_band_sum_takes_the_wider_band(wider):
 @pytest.mark.parametrize("band, good, bad, message", [
     ("n", 0.42, 0.415, "below the least width"),
     ("n", 1.07, 1.075, "taller than the n band"),
-    ("p", 1.375, 1.38, "taller than the p band"),
+    ("p", 1.47, 1.475, "taller than the p band (1.470 um)"),
 ])
 def test_width_limits(band, good, bad, message):
     assert problems_of(edit_strips(case("inverter"), band, w=good)) == []
@@ -246,17 +247,34 @@ def test_contacts_keep_li1_spacing_to_the_rail(band, inside, past, message):
 
 
 # Widen the n strip, so that its Y contact still fits above the contact line when the band is lowered
-@pytest.mark.parametrize("band, inside, past, message", [
-    ("n", {"ndiff_bottom": 0.235}, {"ndiff_bottom": 0.23},
-     "outer end cap of MN1 is 0.100 um from the VGND edge, less than half the poly spacing (0.105 um)"),
-    ("p", {"pdiff_top": 3.835}, {"pdiff_top": 3.84},
-     "outer end cap of MP1 is 0.100 um from the VPWR edge, less than half the poly spacing (0.105 um)"),
-], ids=["n", "p"])
-def test_outer_end_cap_keeps_half_the_poly_spacing_to_the_edge(band, inside, past, message):
+def test_outer_end_cap_keeps_half_the_poly_spacing_to_vgnd():
     entry = edit_strips(case("inverter"), "n", w=0.75)
-    problems = past_limit(entry, band, inside, past)
+    message = "outer end cap of MN1 is 0.100 um from the VGND edge, less than half the poly spacing (0.105 um)"
+    problems = past_limit(entry, "n", {"ndiff_bottom": 0.235}, {"ndiff_bottom": 0.23})
     assert message in problems
     assert not any(p.startswith("outer end cap") and p != message for p in problems)
+
+
+# Fill the p band, then raise the band-filling top and widen the strip by one grid step
+def test_outer_end_cap_keeps_half_the_poly_spacing_to_vpwr():
+    entry = edit_strips(edit_strips(case("inverter"), "n", w=0.75), "p", w=1.47)
+    message = "outer end cap of MP1 is 0.100 um from the VPWR edge, less than half the poly spacing (0.105 um)"
+    print("p strip 1.47 um under the band-filling top of 3.835 um")
+    assert problems_of(entry) == []
+    print("p strip 1.475 um under a band-filling top of 3.84 um")
+    problems = problems_of(edit_strips(entry, "p", w=1.475), edit_rules(pdiff_fill_top=3.84))
+    assert message in problems
+    assert not any(p.startswith("outer end cap") and p != message for p in problems)
+
+
+def test_band_filling_strip_sits_on_the_band_bottom():
+    placed = {item.strip.band: item for item in sticks.measure(
+        sticks.from_table(edit_strips(case("inverter"), "p", w=1.47))).placed}
+    print(f"p strip from {placed['p'].y0} to {placed['p'].y1} nm")
+    assert (placed["p"].y0, placed["p"].y1) == (2365, 3835)
+    placed = {item.strip.band: item for item in sticks.measure(
+        sticks.from_table(edit_strips(case("inverter"), "p", w=1.375))).placed}
+    assert (placed["p"].y0, placed["p"].y1) == (2365, 3740)
 
 
 @pytest.mark.parametrize("band, inside, past, message", [
@@ -264,10 +282,35 @@ def test_outer_end_cap_keeps_half_the_poly_spacing_to_the_edge(band, inside, pas
      "strip '[VGND] MN1:A [Y]' leaves 0.165 um for its Y contacts, less than the 0.17 um contact"),
     ("p", {"contact_p_top": 3.53}, {"contact_p_top": 3.525},
      "strip '[VPWR] MP1:A [Y]' leaves 0.165 um for its Y contacts, less than the 0.17 um contact"),
-], ids=["n", "p"])
+    ("p", {"pdiff_top": 3.74}, {"pdiff_top": 3.835},
+     "strip '[VPWR] MP1:A [Y]' leaves 0.100 um for its Y contacts, less than the 0.17 um contact"),
+], ids=["n", "p", "p_at_fill_top"])
 def test_strip_too_short_for_a_contact_is_refused(band, inside, past, message):
     entry = edit_strips(case("inverter"), w=0.42)
     assert message in past_limit(entry, band, inside, past)
+
+
+# Count the Y contacts that a p strip holds under the contact line with its top at the band's top and at the
+# band-filling top
+def y_contacts(width, top):
+    entry = edit_strips(case("inverter"), "p", w=width)
+    item, = [item for item in sticks.measure(sticks.from_table(entry), edit_rules(pdiff_top=top)).placed
+             if item.strip.band == "p"]
+    low, high = sticks.contact_window(RULES, item, "Y")
+    return devices.contact_count(high - low, 0, nm(RULES.draw.licon), nm(RULES.draw.licon_space))
+
+
+# Every p strip narrower than the band would lose its only Y contact (0.42 to 0.485 um), or one of two (0.735 to
+# 0.825 um) or of three (1.075 to 1.165 um), if it were raised to the band-filling top.
+LOSES = [(0.42, 0.485), (0.735, 0.825), (1.075, 1.165)]
+
+
+@pytest.mark.parametrize("width", [round(0.42 + 0.005 * step, 3) for step in range(192)])
+def test_narrow_strip_keeps_its_contacts_under_the_band_top(width):
+    at_top, at_fill = y_contacts(width, RULES.bands.pdiff_top), y_contacts(width, RULES.bands.pdiff_fill_top)
+    loses = any(low - 1e-9 <= width <= high + 1e-9 for low, high in LOSES)
+    print(f"W = {width}: {at_top} Y contacts at {RULES.bands.pdiff_top} um, {at_fill} at {RULES.bands.pdiff_fill_top} um")
+    assert at_fill == at_top - (1 if loses else 0)
 
 
 # Channel and pins

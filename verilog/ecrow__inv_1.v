@@ -9,6 +9,6 @@ module ecrow__inv_1 (A, Y);
 
   specify
     // A to Y: cell_rise and cell_fall at index_1 2 (0.12 ns), index_2 3 (0.0094 pF)
-    (A => Y) = (0.146979, 0.120539);
+    (A => Y) = (0.141285, 0.12131);
   endspecify
 endmodule

@@ -13,6 +13,8 @@ from ecrow import cells, gds, layers
 from ecrow import rules as table
 
 NAME = "ecrow_corners"
+EDGES = "ecrow_edges"
+BAND_FILLING = "ecrow__inv_1"
 TAP = "ecrow__tap_1"
 FILLS = ("ecrow__fill_2", "ecrow__fill_1")
 MARGIN = 2
@@ -103,11 +105,15 @@ def tapped_fill(row, start, end):
 
 @dataclass
 class Array:
-    """The placements of a corner array, its size in rows and sites, and where each tile's pair landed."""
+    """The placements of a corner array, its size in rows and sites, and where each tile's pair landed.
+
+    Row 0 is upright unless flipped_first, and the rows alternate from there.
+    """
     places: list
     rows: int
     length: int
     pairs: list
+    flipped_first: bool = False
 
 
 def plan(tile_list=None, per_band=TILES_PER_BAND):
@@ -162,6 +168,42 @@ def plan(tile_list=None, per_band=TILES_PER_BAND):
     return Array(places, len(rows), length, pairs)
 
 
+def edge_plan():
+    """Placements of the edge array: four rows with VPWR on both outer edges.
+
+    Row 0 is flipped and row 3 upright, as the bottom and top rows of a block can be, and each holds every row
+    cell as drawn and mirrored, so that every cell's nwell and hvi reach past the array's outline. Rows 1 and 2
+    meet at VPWR with inverters on the same sites, so their band-filling pfets face each other with the gates
+    at the same x, as drawn, both mirrored, and one of each.
+    """
+    sites = widths()
+    tap = sites[TAP]
+    outer = [(name, flipped) for name in cells.NAMES for flipped in (False, True)]
+    facing = {1: [(BAND_FILLING, False), (BAND_FILLING, True), (BAND_FILLING, False)],
+              2: [(BAND_FILLING, False), (BAND_FILLING, True), (BAND_FILLING, True)]}
+    runs = {0: outer, 1: facing[1], 2: facing[2], 3: outer}
+
+    # Place each row's cells after a tap and fill, side by side
+    places, ends, pairs = [], {}, []
+    for row, run in runs.items():
+        places.append(Place(TAP, row, 0))
+        places += fill(row, tap, tap + MARGIN)
+        site = tap + MARGIN
+        for name, flipped in run:
+            places.append(Place(name, row, site, flipped))
+            site += sites[name]
+        ends[row] = site
+    for lower, upper in zip((p for p in places if p.row == 1 and p.cell == BAND_FILLING),
+                            (p for p in places if p.row == 2 and p.cell == BAND_FILLING)):
+        pairs.append((Tile(BAND_FILLING, BAND_FILLING, lower.flipped, upper.flipped, "left", "VPWR"), lower, upper))
+
+    # Run every row to the array's end with fill and taps
+    length = max(ends.values()) + MARGIN + tap
+    for row, end in ends.items():
+        places += tapped_fill(row, end, length)
+    return Array(places, len(runs), length, pairs, flipped_first=True)
+
+
 def orientation(row, flipped):
     """DEF orientation of a cell in a row: rows alternate N and FS, and a flipped cell is mirrored in x."""
     if row % 2 == 0:
@@ -169,11 +211,11 @@ def orientation(row, flipped):
     return "S" if flipped else "FS"
 
 
-def reference(cell, place, site_width, height):
-    """A gdstk reference that puts a cell on its sites in its row and orientation."""
+def reference(cell, place, site_width, height, parity=0):
+    """A gdstk reference that puts a cell on its sites in its row and orientation; parity 1 flips row 0."""
     width = cells.module(place.cell).SITES * site_width
     x, y = place.site * site_width, place.row * height
-    kind = orientation(place.row, place.flipped)
+    kind = orientation(place.row + parity, place.flipped)
     if kind == "N":
         return gdstk.Reference(cell, (x, y))
     if kind == "FN":
@@ -183,25 +225,26 @@ def reference(cell, place, site_width, height):
     return gdstk.Reference(cell, (x + width, y + height), rotation=math.pi)
 
 
-def write_gds(array, path):
+def write_gds(array, path, name=NAME):
     """The array as a GDS of references to the row cells, with the rails labelled in the top cell."""
     rules = table.load()
     site_width, height = rules.site.width, rules.site.height
     library = gdstk.Library("ecrow", unit=gds.UNIT, precision=gds.PRECISION)
     drawn = {}
-    for name in sorted({place.cell for place in array.places}):
-        drawn[name] = gds.cell_of(cells.layout(name), name)
-        library.add(drawn[name])
-    top = gdstk.Cell(NAME)
+    for cell in sorted({place.cell for place in array.places}):
+        drawn[cell] = gds.cell_of(cells.layout(cell), cell)
+        library.add(drawn[cell])
+    top = gdstk.Cell(name)
+    parity = 1 if array.flipped_first else 0
     for place in array.places:
-        top.add(reference(drawn[place.cell], place, site_width, height))
+        top.add(reference(drawn[place.cell], place, site_width, height, parity))
 
     # Outline and rail labels
     number, datatype = layers.number("prBoundary")
     top.add(gdstk.rectangle((0, 0), (array.length * site_width, array.rows * height), layer=number, datatype=datatype))
     text, kind = layers.number("met1", "label")
     for edge in range(array.rows + 1):
-        net = "VGND" if edge % 2 == 0 else "VPWR"
+        net = "VGND" if (edge + parity) % 2 == 0 else "VPWR"
         top.add(gdstk.Label(net, (site_width / 2, edge * height), layer=text, texttype=kind))
     library.add(top)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -219,11 +262,11 @@ def ports(name):
     raise ValueError(f"{path}: no .SUBCKT {name}")
 
 
-def write_cdl(array, path):
+def write_cdl(array, path, name=NAME):
     """The array's schematic: one instance of each placed cell, signal pins left open as in the layout."""
-    order = {name: ports(name) for name in sorted({place.cell for place in array.places})}
-    lines = [f"* {NAME} schematic, written by ecrow.corners from its placement list",
-             f".SUBCKT {NAME} VGND VPWR"]
+    order = {cell: ports(cell) for cell in sorted({place.cell for place in array.places})}
+    lines = [f"* {name} schematic, written by ecrow.corners from its placement list",
+             f".SUBCKT {name} VGND VPWR"]
     for index, place in enumerate(array.places):
         nets = [port if port in ("VGND", "VPWR") else f"{port}_{index}" for port in order[place.cell]]
         lines.append(f"X{index} {' '.join(nets)} {place.cell}")
@@ -234,16 +277,16 @@ def write_cdl(array, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the corner array of the row cells as GDS and CDL")
+    parser = argparse.ArgumentParser(description="Write the corner array and the edge array of the row cells as GDS and CDL")
     parser.add_argument("--out", default="build/corners", help="output folder")
     args = parser.parse_args(argv)
-    array = plan()
     out = Path(args.out)
     site = table.load().site
-    print(f"{NAME}: {len(array.pairs)} tiles of {len(cells.NAMES)} cells, {array.rows} rows, "
-          f"{array.length * site.width:.2f} by {array.rows * site.height:.2f} um")
-    print(f"{NAME}: {write_gds(array, out / (NAME + '.gds'))}")
-    print(f"{NAME}: {write_cdl(array, out / (NAME + '.cdl'))}")
+    for name, array in ((NAME, plan()), (EDGES, edge_plan())):
+        print(f"{name}: {len(array.pairs)} tiles of {len(cells.NAMES)} cells, {array.rows} rows, "
+              f"{array.length * site.width:.2f} by {array.rows * site.height:.2f} um")
+        print(f"{name}: {write_gds(array, out / (name + '.gds'), name)}")
+        print(f"{name}: {write_cdl(array, out / (name + '.cdl'), name)}")
     return 0
 
 

@@ -79,8 +79,9 @@ def template_rows(rules):
 
     # Add the wells, marker and implants
     rows += [
-        ("nwell", f"y = {n(wells.nwell_bottom)} um to the top edge"),
-        ("hvi", "the whole cell"),
+        ("nwell", f"y = {n(wells.nwell_bottom)} um to {n(wells.overhang)} um past the top edge "
+                  f"(y = {n(round(site.height + wells.overhang, 3))} um), full width"),
+        ("hvi", f"the whole cell and {n(wells.overhang)} um past the top edge, as the nwell"),
         ("hvntm", f"y = {n(marker.hvntm_bottom)} to {n(marker.hvntm_top)} um, full width, in every cell"),
         ("nsdm", f"y = {n(implants.nsdm_bottom)} to {n(wells.nwell_bottom)} um, and "
                  f"{n(implants.psdm_top_tap)} to {n(implants.nsdm_top_tap)} um in the tap cell"),
@@ -95,6 +96,8 @@ def template_rows(rules):
                              f"({n(round(bands.ndiff_top - bands.ndiff_bottom, 3))} um)"),
         ("p diffusion band", f"y = {n(bands.pdiff_bottom)} to {n(bands.pdiff_top)} um "
                              f"({n(round(bands.pdiff_top - bands.pdiff_bottom, 3))} um)"),
+        ("Band-filling p strip", f"y = {n(bands.pdiff_bottom)} to at most {n(bands.pdiff_fill_top)} um "
+                                 f"({n(round(bands.pdiff_fill_top - bands.pdiff_bottom, 3))} um)"),
         ("Gate contact row", f"licon at y = {n(bands.gate_contact_bottom)} to "
                              f"{n(round(bands.gate_contact_bottom + rules.draw.licon, 3))} um, the only poly contacts"),
         ("Side clearance", f"diffusion {n(bands.edge_clearance)} um from the side edges"),
@@ -160,6 +163,81 @@ def drawing_rows(rules):
     ]
 
 
+# Band-filling pfet
+
+# Delays of ecrow__inv_1 before and after its pfet filled the band, from make bench-inv_1 (extracted netlist, tt,
+# 3.3 V, 25 C, a 0.12 ns ramp on A, 10 fF on Y)
+INVERTER_DELAYS = [
+    ("7ec5aa3", 0.75, 1.375, 135.9, 111.9),
+]
+
+# Extracted widths sweep of ecrow__inv_1 at the same point, each variant built and extracted by signoff on its own
+# copy of the tree
+INVERTER_SWEEP = [
+    (0.75, 1.375, 135.9, 111.9),
+    (0.75, 1.42, 133.0, 112.2),
+    (0.75, 1.47, 129.8, 112.7),
+    (0.6, 1.47, 128.4, 131.8),
+    (0.65, 1.47, 128.9, 124.5),
+    (0.85, 1.47, 130.7, 102.7),
+]
+
+
+def band_filling_section(rules):
+    site, wells, bands, draw = rules.site, rules.wells, rules.bands, rules.draw
+    cap_top = round(bands.pdiff_fill_top + draw.poly_endcap, 3)
+    enclosure = round(site.height + wells.overhang - bands.pdiff_fill_top, 3)
+    narrow_room = round(bands.contact_p_top - (bands.pdiff_fill_top - rules.devices.w_min + draw.diff_licon_side), 3)
+    lines = heading("Band-filling pfet", "-")
+    lines += [
+        f"A p strip that fills the band from its bottom may reach {n(bands.pdiff_fill_top)} um, so a pfet is at most "
+        f"{n(round(bands.pdiff_fill_top - bands.pdiff_bottom, 3))} um wide in one finger. Its end cap then reaches "
+        f"{n(cap_top)} um, and the end cap of the same pfet in the flipped row above keeps the "
+        f"{n(draw.poly_space)} um poly spacing (poly.2) to it across VPWR. The nwell reaches {n(wells.overhang)} um "
+        f"past VPWR, so that such a pfet in the top row of a block, where no flipped row continues the nwell, keeps "
+        f"{n(enclosure)} um of nwell above it against the 0.33 um of Magic's diff/tap.17.",
+        "",
+        f"Every narrower p strip keeps its top at or below {n(bands.pdiff_top)} um. A signal contact must stay at "
+        f"or below the contact line of {n(bands.contact_p_top)} um, so a raised strip loses room below that line. "
+        f"A {n(rules.devices.w_min)} um strip against {n(bands.pdiff_fill_top)} um would leave {n(narrow_room)} um for "
+        f"a {n(draw.licon)} um contact, and strips of 0.735 to 0.825 um and 1.075 to 1.165 um would lose one signal "
+        "contact of two or three.",
+        "",
+        "The inverter's pfet fills the band. Its delays at the characterisation point of its bench "
+        "(``make bench-inv_1``: extracted netlist, tt, 3.3 V, 25 C, a 0.12 ns ramp on A and 10 fF on Y) are:",
+        "",
+    ]
+    lines += grid(["Run", "nfet W (um)", "pfet W (um)", "Rise (ps)", "Fall (ps)"],
+                  [(f"commit {commit}", n(nw), n(pw), f"{rise:.1f}", f"{fall:.1f}")
+                   for commit, nw, pw, rise, fall in INVERTER_DELAYS])
+    lines += [
+        "The widths were chosen from a sweep at the same point, in which each variant was drawn, extracted by "
+        "``signoff extract`` and simulated on its own copy of the tree. The widest pfet gives the fastest rise at "
+        "almost no cost in fall. No nfet width is better on both edges than 0.75 um, so the nfet stays.",
+        "",
+    ]
+    lines += grid(["nfet W (um)", "pfet W (um)", "Rise (ps)", "Fall (ps)"],
+                  [(n(nw), n(pw), f"{rise:.1f}", f"{fall:.1f}") for nw, pw, rise, fall in INVERTER_SWEEP])
+
+    # Tabulate the shapes past the outline
+    lines += heading("Shapes past the outline", "-")
+    lines += [
+        "Three shapes reach past a cell's outline. In a block the nwell and hvi lie inside the nwell and hvi of "
+        "the flipped row above VPWR, and the tap cell's psdm lies in the strip along VGND in which no other cell "
+        "draws an implant. At the edge of a block's core they reach out of the core, so the core must keep at "
+        "least this margin to the die edge. A cell's area is its outline, which these shapes leave unchanged. "
+        "signoff's spec check measures the area rows on the layout's bounding box instead, so those rows stay "
+        "open in signoff/pending, and ``make area`` holds every drawn cell's outline to its row.",
+        "",
+    ]
+    lines += grid(["Layer", "Cells", "Edge", "Reach (um)"], [
+        ("nwell", "every row cell", "VPWR", n(wells.overhang)),
+        ("hvi", "every row cell", "VPWR", n(wells.overhang)),
+        ("psdm", "ecrow__tap_1", "VGND", n(-rules.implants.psdm_bottom_tap)),
+    ])
+    return lines
+
+
 # Stick diagram sections
 
 def diagram_section(result, rules):
@@ -217,9 +295,9 @@ def template_page(rules=None):
         "the nwell, and every gate is contacted in the channel between the two bands. Signal pins are vertical li1 "
         "bars on the li1 tracks, so the router reaches them from any of the free met1 tracks that cross them.",
         "",
-        "A logic cell draws nothing outside its outline, because the area limits are measured on the bounding box "
-        "of the whole layout. For the same reason the rails are split along the row edge, and every cell draws "
-        "only its own half of each rail.",
+        "Only the wells and the tap cell's psdm reach past a cell's outline (see below). The rails are split "
+        "along the row edge, and every cell draws only its own half of each rail, so that no metal lies outside "
+        "the outline.",
         "",
     ]
 
@@ -234,6 +312,9 @@ def template_page(rules=None):
         "then run to the edge of the band, and its other contacts stop at the line.",
         "",
     ]
+
+    # Explain the band-filling pfet and the shapes past the outline
+    lines += band_filling_section(rules)
 
     # Tabulate the technology LEF
     lines += heading("Technology LEF", "-")
@@ -270,8 +351,8 @@ def template_page(rules=None):
         "needs from the nwell, and the p band starts 0.33 um inside it, the nwell's enclosure of MV p diffusion.",
         "",
         "The tap cell swaps the implants. Its psdm covers the p-tap, which lies on the cell edge, so the psdm "
-        "runs across the edge into the neighbouring row. It is the only shape of the tap cell "
-        "outside its outline. It reaches the height at which nsdm begins in every logic cell, so a tap "
+        "runs across the edge into the neighbouring row. Apart from the wells past VPWR, it is the only shape "
+        "of the tap cell outside its outline. It reaches the height at which nsdm begins in every logic cell, so a tap "
         "cell in the flipped row below never overlaps the nsdm of a logic cell above it, and each half is the "
         "0.38 um minimum implant width on its own.",
         "",
@@ -306,7 +387,9 @@ def template_page(rules=None):
     lines += grid(["Drawing number", "Value"], drawing_rows(rules))
     lines += [
         "The check also places the strips at the x given in the diagram, with n strips against the bottom of "
-        "the n band and p strips against the top of the p band, and then checks the channel and the pins:",
+        "the n band and p strips against the top of the p band, and then checks the channel and the pins. A p "
+        "strip wider than the band fills it from its bottom, up to the band-filling top at most.",
+        "",
         "",
         "* Every gate has a poly contact pad in the gate contact row, centred on an li1 track. The pad overlaps "
         "its gate by at least the poly width and joins at most one n gate and one p gate of the same net.",

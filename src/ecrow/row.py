@@ -13,14 +13,15 @@ def frame(sites, tap=False):
     """Boundary, wells, marker, implants and both rails of a cell of some sites."""
     rules = table.load()
     W, H = sites * nm(rules.site.width), nm(rules.site.height)
-    nwell = nm(rules.wells.nwell_bottom)
+    nwell, overhang = nm(rules.wells.nwell_bottom), nm(rules.wells.overhang)
     shapes = Shapes()
 
     # Outline and markers
+    # nwell and hvi reach past VPWR, so that a band-filling pfet in a block's top row keeps its nwell enclosure.
     shapes.add("prBoundary", 0, 0, W, H)
     shapes.add("areaid.standardc", 0, 0, W, H)
-    shapes.add("hvi", 0, 0, W, H)
-    shapes.add("nwell", 0, nwell, W, H)
+    shapes.add("hvi", 0, 0, W, H + overhang)
+    shapes.add("nwell", 0, nwell, W, H + overhang)
     shapes.add("hvntm", 0, nm(rules.marker.hvntm_bottom), W, nm(rules.marker.hvntm_top))
 
     # Implants, swapped around the taps of a tap cell

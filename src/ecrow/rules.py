@@ -19,11 +19,11 @@ SCHEMA = {
     "tracks.met5": ["direction", "offset", "pitch", "width", "spacing", "area"],
     "rails": ["met1_width", "li1_width", "mcon_bottom", "mcon_offset", "mcon_pitch"],
     "pins": ["layer", "min_width", "min_pitch", "access_min", "bottom", "top"],
-    "wells": ["nwell_bottom"],
+    "wells": ["nwell_bottom", "overhang"],
     "marker": ["hvntm_bottom", "hvntm_top"],
     "implants": ["nsdm_bottom", "psdm_top_tap", "psdm_bottom_tap", "nsdm_top_tap"],
-    "bands": ["ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top", "gate_contact_bottom", "edge_clearance",
-              "contact_n_bottom", "contact_p_top"],
+    "bands": ["ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top", "pdiff_fill_top", "gate_contact_bottom",
+              "edge_clearance", "contact_n_bottom", "contact_p_top"],
     "taps": ["max_distance", "max_pitch", "ptap_bottom", "ptap_top", "ptap_inset", "ntap_bottom", "ntap_top", "ntap_side"],
     "devices": ["nfet", "pfet", "l_min", "w_min"],
     "draw": ["licon", "licon_space", "licon_gate_space", "diff_licon_end", "diff_licon_side", "tap_licon_end",
@@ -207,6 +207,17 @@ def relations(rules):
     if bands.ndiff_top - bands.ndiff_bottom + EPS < rules.devices.w_min or bands.pdiff_top - bands.pdiff_bottom + EPS < rules.devices.w_min:
         problems.append("a band is narrower than the least device width")
 
+    # Band-filling p strip and the nwell past VPWR
+    wells, enclosure = rules.wells, rules.primitives.nwell_enclosure
+    if bands.pdiff_fill_top + EPS < bands.pdiff_top or not ascending(bands.pdiff_fill_top, site.height):
+        problems.append(f"a band-filling p strip's top at {bands.pdiff_fill_top} um lies below the p band's top "
+                        f"{bands.pdiff_top} um or not below the VPWR edge")
+    if wells.overhang < -EPS or wells.overhang > site.height - wells.nwell_bottom + EPS:
+        problems.append(f"an nwell overhang of {wells.overhang} um past VPWR does not lie within the flipped row's nwell")
+    if site.height + wells.overhang - bands.pdiff_fill_top + EPS < enclosure:
+        problems.append(f"the nwell {wells.overhang} um past VPWR keeps {site.height + wells.overhang - bands.pdiff_fill_top:.3f} um "
+                        f"around a band-filling p strip in a block's top row, less than the nwell enclosure {enclosure} um")
+
     # Contacts and end caps beside the rails
     draw, rail_li1 = rules.draw, rules.rails.li1_width / 2
     if bands.contact_n_bottom - draw.li1_licon_end - draw.li1_space < rail_li1 - EPS:
@@ -217,12 +228,16 @@ def relations(rules):
                         "of the VPWR rail")
     if bands.contact_n_bottom + draw.licon > bands.ndiff_top - draw.diff_licon_side + EPS:
         problems.append("no contact fits in the n band above its contact line")
-    if bands.contact_p_top - draw.licon < bands.pdiff_bottom + draw.diff_licon_side - EPS:
-        problems.append("no contact fits in the p band below its contact line")
+    narrow_room = bands.contact_p_top - (bands.pdiff_top - rules.devices.w_min + draw.diff_licon_side)
+    if narrow_room + EPS < draw.licon:
+        problems.append(f"a {rules.devices.w_min} um p strip with its top at {bands.pdiff_top} um leaves {narrow_room:.3f} um "
+                        f"below the contact line at {bands.contact_p_top} um for a {draw.licon} um contact")
     if bands.ndiff_bottom - draw.poly_endcap < draw.poly_space / 2 - EPS:
         problems.append("an n-band end cap comes within the poly spacing of the flipped row's across VGND")
-    if site.height - bands.pdiff_top - draw.poly_endcap < draw.poly_space / 2 - EPS:
+    if site.height - bands.pdiff_fill_top - draw.poly_endcap < draw.poly_space / 2 - EPS:
         problems.append("a p-band end cap comes within the poly spacing of the flipped row's across VPWR")
+    if 2 * (site.height - bands.pdiff_fill_top) + EPS < draw.diff_space:
+        problems.append("two band-filling p strips facing across VPWR come within the diffusion spacing")
 
     # Taps
     taps = rules.taps

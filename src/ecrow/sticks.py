@@ -341,7 +341,7 @@ def contact_window(rules, item, net):
 
 def _check_sizes(diagram, rules, problems):
     bands, devices, grid = rules.bands, rules.devices, rules.process.manufacturing_grid
-    heights = {"n": bands.ndiff_top - bands.ndiff_bottom, "p": bands.pdiff_top - bands.pdiff_bottom}
+    heights = {"n": bands.ndiff_top - bands.ndiff_bottom, "p": bands.pdiff_fill_top - bands.pdiff_bottom}
     for index, strip in enumerate(diagram.strips):
         label = f"strip {index + 1} ({strip.band})"
         length = strip.l or devices.l_min
@@ -358,7 +358,10 @@ def _check_sizes(diagram, rules, problems):
 
 
 def _place(diagram, rules, width, problems):
-    """Strips at their x, n strips against the bottom of the n band and p strips against the top of the p band."""
+    """Strips at their x, n strips against the bottom of the n band and p strips against the top of the p band.
+
+    A p strip taller than the band fills it from the band's bottom, up to the band-filling top at most.
+    """
     bands = rules.bands
     edge = nm(bands.edge_clearance)
     placed = []
@@ -370,6 +373,8 @@ def _place(diagram, rules, width, problems):
                 problems.append(f"strip '{strip.text}' starts at {um(x0):.3f} um, left of {um(cursor):.3f} um")
             if band == "n":
                 y0, y1 = nm(bands.ndiff_bottom), nm(bands.ndiff_bottom) + nm(strip.w)
+            elif nm(strip.w) > nm(bands.pdiff_top) - nm(bands.pdiff_bottom):
+                y0, y1 = nm(bands.pdiff_bottom), nm(bands.pdiff_bottom) + nm(strip.w)
             else:
                 y0, y1 = nm(bands.pdiff_top) - nm(strip.w), nm(bands.pdiff_top)
             item = Placed(strip, x0, x0 + strip_width(rules, strip), y0, y1, spans(rules, strip, x0))

@@ -10,7 +10,7 @@ CLASS = "CORE"
 PINS = {"A": "INPUT", "Y": "OUTPUT"}
 FUNCTIONS = {"Y": "!A"}
 NFET_W = 0.75
-PFET_W = 1.375
+PFET_W = 1.47
 L = 0.5
 
 
@@ -22,8 +22,8 @@ def layout():
     templates = devices.templates()
 
     # Keep the drain contacts inside the contact lines
-    # The pfet fills the p band, so its drain contacts stop short of the top edge and leave the li1 space to
-    # VPWR; the source contacts join the rail and take the full row.
+    # The pfet fills the p band up to the band-filling top, so its drain contacts stop short of that top and leave
+    # the li1 space to VPWR; the source contacts join the rail and take the full height.
     gap = bands.pdiff_bottom - bands.ndiff_top
     nfet_bottom = bands.ndiff_top - NFET_W
     nfet_drain = row.signal_window("n", nfet_bottom)

@@ -1,0 +1,3 @@
+# Area rows with a broken table header
+[[spec]
+name = "inv_1_area"
