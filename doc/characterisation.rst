@@ -88,7 +88,7 @@ Verilog
 Checks against a second simulation
 ----------------------------------
 
-The unit tests compare the typical Liberty of ``ecrow__inv_1`` with a separate ngspice deck (``tests/cases/characterise/inv_1_point.sp``) that has its own sources and longer edge windows. The figures below are printed by ``pytest -s tests/test_characterise.py`` in a clean clone of commit ``13c4e25`` after its ``.ci/run``.
+The unit tests compare the typical Liberty of ``ecrow__inv_1`` with a separate ngspice deck (``tests/cases/characterise/inv_1_point.sp``) that has its own sources and longer edge windows. The figures below are printed by ``pytest -s tests/test_characterise.py`` in a clean clone of commit ``4162481`` after its ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -99,24 +99,24 @@ The unit tests compare the typical Liberty of ``ecrow__inv_1`` with a separate n
      - Second run
    * - cell_rise (Y rising)
      - 0.3 ns, 9.4 fF
-     - 0.2079 ns
-     - 0.2079 ns
+     - 0.2008 ns
+     - 0.2008 ns
    * - cell_fall (Y falling)
      - 0.3 ns, 9.4 fF
-     - 0.1566 ns
-     - 0.1566 ns
+     - 0.1579 ns
+     - 0.1579 ns
    * - rise_power
      - 0.3 ns, 9.4 fF
-     - 0.04457 pJ
-     - 0.14694 pJ less 0.10237 pJ (9.4 fF x 3.3 V x 3.3 V) = 0.04458 pJ
+     - 0.04636 pJ
+     - 0.14873 pJ less 0.10237 pJ (9.4 fF x 3.3 V x 3.3 V) = 0.04636 pJ
    * - fall_power
      - 0.3 ns, 9.4 fF
-     - -0.00702 pJ
-     - -0.00702 pJ
+     - -0.00755 pJ
+     - -0.00756 pJ
    * - rise_capacitance of A
      - 0.12 ns, 0.5 fF
-     - 4.560 fF
-     - 4.562 fF
+     - 4.708 fF
+     - 4.710 fF
 
 The tests hold the delays within 1 %, the energy within 3 % and the capacitance within 2 %, and check that the rise and fall delays differ, so a swapped edge fails.
 

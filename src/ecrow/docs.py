@@ -169,10 +169,11 @@ def drawing_rows(rules):
 # 3.3 V, 25 C, a 0.12 ns ramp on A, 10 fF on Y)
 INVERTER_DELAYS = [
     ("7ec5aa3", 0.75, 1.375, 135.9, 111.9),
+    ("4162481", 0.75, 1.47, 129.8, 112.7),
 ]
 
 # Extracted widths sweep of ecrow__inv_1 at the same point, each variant built and extracted by signoff on its own
-# copy of the tree
+# copy of commit 4162481 with the two widths edited in the layout source and the schematic
 INVERTER_SWEEP = [
     (0.75, 1.375, 135.9, 111.9),
     (0.75, 1.42, 133.0, 112.2),
@@ -203,17 +204,19 @@ def band_filling_section(rules):
         f"a {n(draw.licon)} um contact, and strips of 0.735 to 0.825 um and 1.075 to 1.165 um would lose one signal "
         "contact of two or three.",
         "",
-        "The inverter's pfet fills the band. Its delays at the characterisation point of its bench "
-        "(``make bench-inv_1``: extracted netlist, tt, 3.3 V, 25 C, a 0.12 ns ramp on A and 10 fF on Y) are:",
+        "The inverter's pfet fills the band. Its delays below come from the deck of ``make bench-inv_1`` "
+        "(tt, 3.3 V, 25 C, a 0.12 ns ramp on A and 10 fF on Y), run on the netlist that ``signoff extract`` wrote "
+        "from each commit named:",
         "",
     ]
     lines += grid(["Run", "nfet W (um)", "pfet W (um)", "Rise (ps)", "Fall (ps)"],
                   [(f"commit {commit}", n(nw), n(pw), f"{rise:.1f}", f"{fall:.1f}")
                    for commit, nw, pw, rise, fall in INVERTER_DELAYS])
     lines += [
-        "The widths were chosen from a sweep at the same point, in which each variant was drawn, extracted by "
-        "``signoff extract`` and simulated on its own copy of the tree. The widest pfet gives the fastest rise at "
-        "almost no cost in fall. No nfet width is better on both edges than 0.75 um, so the nfet stays.",
+        "The widths were chosen from a sweep at the same point. Each variant was drawn, extracted by "
+        "``signoff extract`` and simulated on its own copy of commit 4162481, with the two widths edited in the "
+        "layout source and the schematic. The widest pfet gives the fastest rise at almost no cost in fall. No "
+        "nfet width is better on both edges than 0.75 um, so the nfet stays.",
         "",
     ]
     lines += grid(["nfet W (um)", "pfet W (um)", "Rise (ps)", "Fall (ps)"],
