@@ -73,6 +73,14 @@ def read_text(tmp_path, text):
     return rules.read(path)
 
 
+def judged(tmp_path, text, fails, fragment):
+    """Read an edited table that must be refused with the fragment, or read cleanly."""
+    if fails:
+        refused(tmp_path, text, fragment)
+    else:
+        read_text(tmp_path, text)
+
+
 def refused(tmp_path, text, fragment):
     with pytest.raises(RulesError) as caught:
         read_text(tmp_path, text)
@@ -295,10 +303,7 @@ def test_overhang_below_the_edge_fails(tmp_path, overhang, fails):
     text = edit("bands", "pdiff_fill_top", number(BASE.bands.pdiff_top))
     text = edit("wells", "overhang", number(overhang), text)
     print(f"overhang = {number(overhang)} with the band-filling top at {BASE.bands.pdiff_top} um")
-    if fails:
-        refused(tmp_path, text, "flipped row's nwell")
-    else:
-        read_text(tmp_path, text)
+    judged(tmp_path, text, fails, "flipped row's nwell")
 
 
 # Widen the FET margins, so that only the diffusion spacing across VPWR meets its limit
@@ -309,10 +314,7 @@ def test_p_diffusion_across_vpwr(tmp_path, step, fails):
     space = 2 * (BASE.site.height - BASE.bands.pdiff_fill_top) + step
     text = edit("draw", "diff_space", number(space), text)
     print(f"diff_space = {number(space)} with FET margins of 0.25 um")
-    if fails:
-        refused(tmp_path, text, "within the diffusion spacing")
-    else:
-        read_text(tmp_path, text)
+    judged(tmp_path, text, fails, "within the diffusion spacing")
 
 
 # Lower the p band so that only the n-band end cap meets its limit
@@ -324,10 +326,7 @@ def test_n_cap_across_vgnd(tmp_path, step, fails):
     cap = BASE.bands.ndiff_bottom - BASE.draw.poly_space / 2 + step
     text = edit("draw", "poly_endcap", number(cap), text)
     print(f"poly_endcap = {number(cap)} with the p band ending at 3.44 um")
-    if fails:
-        refused(tmp_path, text, "across VGND")
-    else:
-        read_text(tmp_path, text)
+    judged(tmp_path, text, fails, "across VGND")
 
 
 # Move every length 0.001 um off the grid
