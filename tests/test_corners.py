@@ -75,7 +75,16 @@ def test_tile_pairs_have_fill_beside_them(array):
 
 # Rows
 
-def test_rows_are_filled_end_to_end(array):
+@pytest.fixture(scope="module", params=["corners", "edges"])
+def either(request):
+    """The corner array and the edge array in turn."""
+    built = corners.plan() if request.param == "corners" else corners.edge_plan()
+    print(f"{request.param} array: {built.rows} rows, {built.length} sites")
+    return built
+
+
+def test_rows_are_filled_end_to_end(either):
+    array = either
     rows = rows_of(array.places)
     assert sorted(rows) == list(range(array.rows))
     for row, found in rows.items():
@@ -86,7 +95,8 @@ def test_rows_are_filled_end_to_end(array):
         assert site == array.length
 
 
-def test_taps_keep_the_tap_pitch(array):
+def test_taps_keep_the_tap_pitch(either):
+    array = either
     pitch = math.floor(RULES.taps.max_pitch / RULES.site.width)
     worst = 0
     for row, found in rows_of(array.places).items():
@@ -207,22 +217,6 @@ def edges_flat(edges, tmp_path_factory):
     path = corners.write_gds(edges, tmp_path_factory.mktemp("edges") / "edges.gds", corners.EDGES)
     top, = gdstk.read_gds(str(path)).top_level()
     return top, top.copy("flat").flatten()
-
-
-def test_edge_array_rows_are_filled_and_tapped(edges):
-    pitch = math.floor(RULES.taps.max_pitch / RULES.site.width)
-    rows = rows_of(edges.places)
-    assert sorted(rows) == [0, 1, 2, 3]
-    for row, found in rows.items():
-        site = 0
-        for place in found:
-            assert place.site == site, f"row {row}: gap or overlap at site {site}"
-            site += SITES[place.cell]
-        assert site == edges.length
-        taps = [place.site for place in found if place.cell == corners.TAP]
-        assert taps[0] == 0 and taps[-1] == edges.length - SITES[corners.TAP]
-        assert max(b - a for a, b in zip(taps, taps[1:])) <= pitch
-    print(f"4 rows of {edges.length} sites, taps within {pitch} sites")
 
 
 def test_edge_array_outer_rows_hold_every_cell_both_ways(edges):
