@@ -67,13 +67,16 @@ def test_committed_abstracts_pass(tmp_path, capsys):
     lefs = sorted((ROOT / "lef").glob("*.lef"))
     status, out, _ = check(lefs, capsys, folder=tmp_path)
     assert status == 0
-    assert "access: 4 signal pins in 5 cells pass, least count 9 in the LEF and 9 in the GDS, at least 2 needed" in out
+    assert "access: 7 signal pins in 6 cells pass, least count 3 in the LEF and 3 in the GDS, at least 2 needed" in out
 
-    # Every full-height bar holds the nine free met1 tracks
+    # Every full-height bar holds the nine free met1 tracks. The latch's short D and GATE bars hold three, because
+    # GN's met1 wire takes y = 1.665 beside both of them.
+    short = {("ecrow__dlxtp_1", "D"): [1295, 2035, 2405], ("ecrow__dlxtp_1", "GATE"): [1295, 2035, 2405]}
     found = access.run(TLEF, tmp_path, lefs)
     for name, cell_counts in found.items():
         for count in cell_counts:
-            assert free(count, "lef") == free(count, "gds") == [555, 925, 1295, 1665, 2035, 2405, 2775, 3145, 3515]
+            expected = short.get((name, count.pin), [555, 925, 1295, 1665, 2035, 2405, 2775, 3145, 3515])
+            assert free(count, "lef") == free(count, "gds") == expected
 
 
 # Hand count

@@ -62,8 +62,8 @@ def test_library_diagram_uses_the_locked_area(entry):
 def test_latch_strip_widths():
     result = sticks.check(sticks.from_table(sticks.DLXTP_1))
     widths = [item.width for item in result.placed]
-    assert widths == [4050, 1850, 4050, 1850]
-    assert result.band_sums == {"n": 6200, "p": 6200}
+    assert widths == [1070, 5080, 1070, 1070, 5080, 1070]
+    assert result.band_sums == {"n": 7820, "p": 7820}
 
 
 # Switch-level run of the transistor lists, to hold each diagram to its function
@@ -153,10 +153,9 @@ def test_band_sum_at_the_limit_fits_and_just_past_is_refused():
 
 def test_real_latch_refused_one_column_over():
     entry = copy.deepcopy(sticks.DLXTP_1)
-    entry["sites"] = 14
     assert not any("band needs" in p for p in problems_of(entry))
-    entry["strips"][0]["sticks"] += " MN8:D [VGND]"
-    assert any(p.startswith("n band needs 6.980 um") for p in problems_of(entry))
+    entry["strips"][0]["sticks"] += " MN9:D [VGND]"
+    assert any(p.startswith("n band needs 8.600 um") for p in problems_of(entry))
 
 
 @pytest.mark.parametrize("wider", ["n", "p"])
@@ -208,11 +207,45 @@ def test_pad_overlaps_its_gate_by_the_poly_width():
 
 
 def test_pads_keep_poly_spacing_to_end_caps():
-    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry = copy.deepcopy(sticks.DLCLKP_1)
     entry["strips"][0]["w"] = 0.905
     assert not any(p.startswith("poly") for p in problems_of(entry))
     entry["strips"][0]["w"] = 0.91
-    assert any(p.startswith("poly of MN3 is 0.205 um") for p in problems_of(entry))
+    assert "poly of MN2 is 0.205 um from pad 3, less than 0.21 um" in problems_of(entry)
+
+
+# A jog bar lies one poly spacing past the gate contact row, so the strips beside a jog may reach 0.545 um (n)
+# and 0.84 um (p)
+@pytest.mark.parametrize("index, inside, past, message", [
+    (3, 0.84, 0.845, "poly of MP2 is 0.205 um from MP3 jog, less than 0.21 um"),
+    (2, 0.545, 0.55, "poly of MN5 is 0.205 um from MN4 jog, less than 0.21 um"),
+])
+def test_jog_keeps_poly_spacing_to_the_next_end_cap(index, inside, past, message):
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["strips"][index]["w"] = inside
+    assert not any("jog" in p for p in problems_of(entry))
+    entry["strips"][index]["w"] = past
+    assert message in problems_of(entry)
+
+
+def test_jogged_pad_of_two_gates_is_refused():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["pads"][3]["gates"] = "MP3 MN3"
+    with pytest.raises(StickError, match="a jogged pad joins exactly one gate, not 2"):
+        sticks.from_table(entry)
+
+
+def test_jog_flag_must_be_true_or_false():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["pads"][3]["jog"] = "yes"
+    with pytest.raises(StickError, match="jog must be true or false"):
+        sticks.from_table(entry)
+
+
+def test_jog_under_a_band_filling_strip_is_refused():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["strips"][3]["w"] = 1.47
+    assert "MP3 jog is 0.000 um from p diffusion, less than 0.075 um" in problems_of(entry)
 
 
 def test_gate_contact_keeps_its_spacing_to_diffusion():
@@ -322,18 +355,86 @@ def test_split_column_pads_on_neighbouring_tracks():
             assert abs(column["n_track"] - column["p_track"]) == 1
 
 
-def test_aligned_split_column_is_refused():
+def test_aligned_split_column_without_its_jog_is_refused():
     entry = copy.deepcopy(sticks.DLXTP_1)
-    entry["strips"][1]["at"] = entry["strips"][0]["at"]
-    with pytest.raises(StickError, match="overlaps gate"):
+    entry["pads"][3]["jog"] = False
+    with pytest.raises(StickError, match="pad at track 6 overlaps gate MP3 by 0.000 um"):
         sticks.check(sticks.from_table(entry))
 
 
 def test_pin_that_cuts_a_net_is_refused():
     entry = copy.deepcopy(sticks.DLXTP_1)
+    del entry["pins"]["GATE"]["bottom"], entry["pins"]["GATE"]["top"]
     assert not any("cuts" in p for p in problems_of(entry))
-    entry["crossings"]["MB"] = 15
-    assert "pin Q cuts the li1 of MB in two" in problems_of(entry)
+    entry["crossings"]["GP"] = 0
+    assert "pin GATE cuts the li1 of GP in two" in problems_of(entry)
+
+
+# GN runs in met1 past the GATE pin, and the short D pin leaves GP its lane beneath VPWR
+def test_met1_nets_and_short_pins_cut_nothing():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["crossings"]["GN"] = 0
+    assert not any("cuts" in p for p in problems_of(entry))
+    del entry["pins"]["D"]["bottom"], entry["pins"]["D"]["top"]
+    problems = problems_of(entry)
+    assert "pin D cuts the li1 of GP in two" in problems
+    assert not any("cuts the li1 of GN" in p for p in problems)
+
+
+def test_short_pin_keeps_li1_spacing_to_a_rail_strap():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    assert problems_of(entry) == []
+    entry["pins"]["D"]["bottom"] = 1.08
+    assert problems_of(entry) == ["li1 of n contact VGND is 0.165 um from pin D, less than 0.17 um"]
+
+
+def test_short_pins_must_reach_their_pad_or_contact():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["pins"]["D"]["top"] = 1.8
+    assert problems_of(entry) == ["input D on track 5 stops short of its pad"]
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["pins"]["Q"].update(bottom=1.8, top=3.6)
+    assert problems_of(entry) == ["output Q on track 16 passes over no Q contact in the n band"]
+
+
+@pytest.mark.parametrize("extent, message", [
+    ({"bottom": 1.4}, "gives one of bottom and top without the other"),
+    ({"bottom": 2.0, "top": 2.0}, "has bottom 2.0 at or above top 2.0"),
+    ({"bottom": "low", "top": 2.0}, "bottom must be a number"),
+])
+def test_bad_pin_extents_are_refused(extent, message):
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    del entry["pins"]["D"]["bottom"], entry["pins"]["D"]["top"]
+    entry["pins"]["D"].update(extent)
+    with pytest.raises(StickError, match=message):
+        sticks.from_table(entry)
+
+
+def test_bridge_must_end_on_pads_of_its_net():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["bridges"] = [{"net": "M", "tracks": [10, 15]}]
+    assert problems_of(entry) == ["bridge of M from track 10 to 15 does not end on two pads of M"]
+
+
+def test_bridge_over_another_pad_is_refused():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["bridges"].append({"net": "GN", "tracks": [4, 6]})
+    assert "poly of pad 5 is 0.000 um from bridge 4-6, less than 0.21 um" in problems_of(entry)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"met1": "GN"}, "met1 must be a list of nets"),
+    ({"met1": ["G N"]}, "met1 net 'G N' is not a name"),
+    ({"bridges": {"net": "M"}}, "bridges must be a list"),
+    ({"bridges": [{"net": "M", "tracks": [15, 12]}]}, "tracks 15 and 12 are not in order"),
+    ({"bridges": [{"net": "M", "tracks": [12]}]}, "tracks must be a pair of tracks"),
+    ({"bridges": [{"net": "M"}]}, "missing tracks"),
+])
+def test_bad_met1_and_bridges_are_refused(change, message):
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry.update(change)
+    with pytest.raises(StickError, match=message):
+        sticks.from_table(entry)
 
 
 def test_gate_without_pad_is_refused():

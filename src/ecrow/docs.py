@@ -281,8 +281,21 @@ def diagram_section(result, rules):
     # Name the pin tracks and the tracks left
     pins = ", ".join(f"{pin} on {track}" for pin, (_, track) in diagram.pins.items())
     free = [track["index"] for track in result.free_tracks]
-    lines += [f"The pins use tracks {pins}. Tracks {track_list(free)} are clear over the full pin height, and every "
-              "other track is blocked by a contact, pad or crossing of another net.", ""]
+    if free:
+        clear = f"Tracks {track_list(free)} are clear over the full pin height, and every other track"
+    else:
+        clear = "No track is clear over the full pin height. Every track"
+    lines += [f"The pins use tracks {pins}. {clear} is blocked by a contact, pad or crossing of another net.", ""]
+
+    # Tabulate the short pins, jogs, bridges and met1 nets
+    rows = [(f"pin {pin}", f"li1 bar from y = {n(bottom)} to {n(top)} um") for pin, (bottom, top) in diagram.extents.items()]
+    rows += [(f"pad on track {pad.track}", f"{pad.gates[0]} jogs to it") for pad in diagram.pads if pad.jog]
+    rows += [(f"bridge of {bridge.net}", f"poly from track {bridge.tracks[0]} to {bridge.tracks[1]}")
+             for bridge in diagram.bridges]
+    rows += [(f"net {net}", "joined in met1") for net in diagram.met1]
+    if rows:
+        lines += ["The diagram also draws these:", ""]
+        lines += grid(["Item", "Drawing"], rows)
     return lines
 
 
@@ -381,7 +394,8 @@ def template_page(rules=None):
         "the command in its first line. A diagram that does not fit stops the command.",
         "",
         "A diagram is a list of diffusion strips. Each strip is a sequence of nodes and gates, in which a "
-        "contacted node is written [NET], a series node without a contact (NET) and a gate DEVICE:NET. The width of a strip "
+        "contacted node is written [NET], a series node without a contact (NET) and a gate DEVICE:NET. A contacted "
+        "node written [NET=W] is widened to W um. The width of a strip "
         "follows from the table below, and the strips of a band are placed at the diffusion spacing. A band fits "
         "when its strips, with the spacing between them, take no more than the cell width less the side "
         "clearance on both sides. The wider of the two bands decides the fit.",
@@ -395,9 +409,13 @@ def template_page(rules=None):
         "",
         "",
         "* Every gate has a poly contact pad in the gate contact row, centred on an li1 track. The pad overlaps "
-        "its gate by at least the poly width and joins at most one n gate and one p gate of the same net.",
-        "* The end caps, pads and necks of different nets keep the poly spacing, measured along the axis that "
-        "separates them most. Pad contacts keep their spacing to n and p diffusion.",
+        "its gate by at least the poly width and joins at most one n gate and one p gate of the same net. A "
+        "jogged pad joins one gate that reaches it sideways, as described below.",
+        "* The end caps, pads, necks, jogs and bridges of different nets keep the poly spacing, measured along the "
+        "axis that separates them most. Pad contacts keep their spacing to n and p diffusion, and jogs keep the "
+        "poly spacing to diffusion.",
+        "* Where an end cap comes within the poly spacing of its own pad, the neck takes the full gate width, so "
+        "that no notch is left between cap and pad.",
         f"* The outer end cap of every gate, below an n strip or above a p strip, keeps "
         f"{n(rules.draw.poly_space / 2)} um from its row edge, half the poly spacing. The flipped row mirrors its "
         "end caps across the same edge, so the two rows keep the full spacing between them.",
@@ -409,24 +427,32 @@ def template_page(rules=None):
         "edges, and the contact straps, pad straps, pin bars and channel crossings of different nets keep the li1 "
         "spacing.",
         "* An input pin lies on a pad of its own net, and an output pin passes over a contact of its net in "
-        "every band that has one.",
+        "every band that has one. A pin bar runs over the full pin height unless the diagram gives it a bottom "
+        "and a top, and a shorter bar must still reach its pad or contact.",
         "* Every internal net that is contacted in both bands crosses the channel in li1 on a named track, and "
-        "no pin bar separates the contacts, pads and crossing of another net, because the diagrams wire internal "
-        "nets in li1 only and leave met1 to the router.",
+        "no full-height pin bar separates the contacts, pads and crossing of another net. Internal nets are "
+        "wired in li1, except the nets that the diagram lists under met1, which the cell joins with short met1 "
+        "wires that its LEF shows as OBS.",
         "",
         "The paths of the internal nets inside the bands are not drawn, so the check does not prove that the "
         "li1 between a net's contacts, pads and crossing can be routed. The npc layer must be drawn as one stripe "
         "along the gate contact row, because the pads on neighbouring tracks are closer than the npc spacing.",
         "",
         "A split column is a place where an n gate and the p gate above it carry different nets, as the clock "
-        "gates of every clocked inverter do. It needs two pads on neighbouring tracks, one for each gate. A pad "
+        "gates of every clocked inverter do. It needs two pads on different tracks, one for each gate. A pad "
         "must overlap its own gate by the poly width, which leaves a 0.5 um gate a range of 0.47 um for the pad "
-        "centre, less than the track pitch. The p strips of the latch cores are therefore offset from their n "
-        "strips (the p offset in the tables), so that the two pads of a split column fall on neighbouring tracks. A pad "
-        "can overhang its gate and come closer than the poly spacing, in x, to the next gate of another net. "
-        "That is allowed only because the diffusions stop short of the channel. The strips are narrower than "
-        "their bands and are drawn against the rails, so the end caps of the next gates stay far enough below and "
-        "above the gate contact row.",
+        "centre, less than the track pitch. One gate of the column therefore keeps a straight pad, and the other "
+        "is offset with its strip (the p offset in the tables) or jogs to a free track. A jogged gate runs on at "
+        "full width past its diffusion to a bar one poly spacing beyond the gate contact row, and a neck of poly "
+        "width drops from the bar onto its pad. The jog only fits where the neighbouring gates' end caps keep the "
+        "poly spacing to the bar, which limits the strips beside it to a width that leaves the poly spacing "
+        "between their end caps and the bar. A pad can overhang its gate and come closer than the poly spacing, "
+        "in x, to the next gate of another net. That is allowed only because the diffusions stop short of the "
+        "channel. The strips are narrower than their bands and are drawn against the rails, so the end caps of the "
+        "next gates stay far enough below and above the gate contact row.",
+        "",
+        "A bridge is a poly strip along the gate contact row that joins two pads of one net, so that li1 of "
+        "another net can cross the channel over it. It must end on two pads of its own net.",
         "",
         "In the figures each character stands for 0.08 um. A # is a contacted node, - a series node, and a gate "
         "shows its net between bars. Device names are written outside the strips and contact nets inside them. "

@@ -12,10 +12,11 @@ from ecrow.rules import nm, track_x
 RAILS = {"n": "VGND", "p": "VPWR"}
 BANDS = ("n", "p")
 NAME = r"[A-Za-z_][A-Za-z0-9_]*"
-DIAGRAM_KEYS = {"name", "sites", "about", "pins", "strips", "pads", "crossings"}
+DIAGRAM_KEYS = {"name", "sites", "about", "pins", "strips", "pads", "crossings", "met1", "bridges"}
 STRIP_KEYS = {"band", "w", "l", "at", "sticks"}
-PAD_KEYS = {"gates", "track"}
-PIN_KEYS = {"direction", "track"}
+PAD_KEYS = {"gates", "track", "jog"}
+PIN_KEYS = {"direction", "track", "bottom", "top"}
+BRIDGE_KEYS = {"net", "tracks"}
 
 
 class StickError(ValueError):
@@ -25,6 +26,7 @@ class StickError(ValueError):
 @dataclass(frozen=True)
 class Contact:
     net: str
+    width: float = None
 
 
 @dataclass(frozen=True)
@@ -52,6 +54,13 @@ class Strip:
 class Pad:
     gates: tuple
     track: int
+    jog: bool = False
+
+
+@dataclass
+class Bridge:
+    net: str
+    tracks: tuple
 
 
 @dataclass
@@ -63,6 +72,9 @@ class Diagram:
     strips: list
     pads: list
     crossings: dict
+    extents: dict = field(default_factory=dict)
+    met1: tuple = ()
+    bridges: list = field(default_factory=list)
 
 
 @dataclass
@@ -92,6 +104,9 @@ class Result:
     split_columns: list
     tracks: list
     problems: list
+    poly: list = field(default_factory=list)
+    pad_boxes: list = field(default_factory=list)
+    bars: dict = field(default_factory=dict)
 
     @property
     def need(self):
@@ -110,8 +125,8 @@ def parse_strip(text):
         raise StickError(f"strip {text!r} is not a sequence of sticks")
     elements = []
     for token in text.split():
-        if match := re.fullmatch(rf"\[({NAME})\]", token):
-            elements.append(Contact(match.group(1)))
+        if match := re.fullmatch(rf"\[({NAME})(?:=([0-9]*\.?[0-9]+))?\]", token):
+            elements.append(Contact(match.group(1), float(match.group(2)) if match.group(2) else None))
         elif match := re.fullmatch(rf"\(({NAME})\)", token):
             elements.append(Series(match.group(1)))
         elif match := re.fullmatch(rf"({NAME}):({NAME})?", token):
@@ -141,7 +156,7 @@ def parse_strip(text):
 
 def token_of(element):
     if isinstance(element, Contact):
-        return f"[{element.net}]"
+        return f"[{element.net}]" if element.width is None else f"[{element.net}={element.width:g}]"
     if isinstance(element, Series):
         return f"({element.net})"
     return f"{element.device}:{element.net}"
@@ -216,24 +231,55 @@ def from_table(entry):
         gates = item["gates"].split() if isinstance(item["gates"], str) else []
         if not gates or len(set(gates)) < len(gates) or not all(re.fullmatch(NAME, gate) for gate in gates):
             raise StickError(f"{what}: gates {item['gates']!r} is not a list of distinct device names")
-        pads.append(Pad(tuple(gates), _whole(item["track"], f"{what}: track")))
+        jog = item.get("jog", False)
+        if not isinstance(jog, bool):
+            raise StickError(f"{what}: jog must be true or false, not {jog!r}")
+        if jog and len(gates) != 1:
+            raise StickError(f"{what}: a jogged pad joins exactly one gate, not {len(gates)}")
+        pads.append(Pad(tuple(gates), _whole(item["track"], f"{what}: track"), jog))
 
     # Read the pins and crossings
     if not isinstance(entry["pins"], dict):
         raise StickError(f"{name}: pins must be a table")
-    pins = {}
+    pins, extents = {}, {}
     for pin, item in entry["pins"].items():
         _name(pin, f"{name}: pin")
         _keys(item, PIN_KEYS, ["direction", "track"], f"{name}: pin {pin}")
         if item["direction"] not in ("input", "output"):
             raise StickError(f"{name}: pin {pin} has direction {item['direction']!r}")
         pins[pin] = (item["direction"], _whole(item["track"], f"{name}: pin {pin} track"))
+        if "bottom" in item or "top" in item:
+            if "bottom" not in item or "top" not in item:
+                raise StickError(f"{name}: pin {pin} gives one of bottom and top without the other")
+            bottom, top = _number(item["bottom"], f"{name}: pin {pin} bottom"), _number(item["top"], f"{name}: pin {pin} top")
+            if bottom >= top:
+                raise StickError(f"{name}: pin {pin} has bottom {bottom} at or above top {top}")
+            extents[pin] = (bottom, top)
     crossings = entry.get("crossings", {})
     if not isinstance(crossings, dict):
         raise StickError(f"{name}: crossings must be a table")
     crossings = {_name(net, f"{name}: crossing"): _whole(track, f"{name}: crossing {net}")
                  for net, track in crossings.items()}
-    return Diagram(name, sites, about, pins, strips, pads, crossings)
+
+    # Read the nets wired in met1 and the poly bridges
+    met1 = entry.get("met1", [])
+    if not isinstance(met1, list):
+        raise StickError(f"{name}: met1 must be a list of nets")
+    met1 = tuple(_name(net, f"{name}: met1 net") for net in met1)
+    if not isinstance(entry.get("bridges", []), list):
+        raise StickError(f"{name}: bridges must be a list")
+    bridges = []
+    for index, item in enumerate(entry.get("bridges", [])):
+        what = f"{name}: bridge {index + 1}"
+        _keys(item, BRIDGE_KEYS, ["net", "tracks"], what)
+        tracks = item["tracks"]
+        if not isinstance(tracks, list) or len(tracks) != 2:
+            raise StickError(f"{what}: tracks must be a pair of tracks")
+        first, last = (_whole(track, f"{what}: track") for track in tracks)
+        if first >= last:
+            raise StickError(f"{what}: tracks {first} and {last} are not in order")
+        bridges.append(Bridge(_name(item["net"], f"{what}: net"), (first, last)))
+    return Diagram(name, sites, about, pins, strips, pads, crossings, extents, met1, bridges)
 
 
 def read(path):
@@ -298,6 +344,8 @@ def spans(rules, strip, x0=0):
             size = sizes["series"]
         else:
             size = sizes["end"] if index in (0, last) else sizes["contact"]
+            if element.width is not None:
+                size = max(size, nm(element.width))
         out.append((element, x, x + size))
         x += size
     return out
@@ -337,6 +385,22 @@ def contact_window(rules, item, net):
     return y0, y1
 
 
+def contact_rows(rules, item, net, limit=None):
+    """y of the bottom of each diffusion contact of a net in a placed strip, in nm.
+
+    As many contacts as fit in the window are packed against the band's outer edge, so that their straps leave the
+    most room for li1 between the strip and the gate contact row. A limit caps the count.
+    """
+    licon, space = nm(rules.draw.licon), nm(rules.draw.licon_space)
+    low, high = contact_window(rules, item, net)
+    count = max(0, (high - low + space) // (licon + space))
+    if limit is not None:
+        count = min(count, limit)
+    if item.strip.band == "p":
+        return [high - licon - index * (licon + space) for index in range(count)][::-1]
+    return [low + index * (licon + space) for index in range(count)]
+
+
 # Measuring
 
 def _check_sizes(diagram, rules, problems):
@@ -355,6 +419,18 @@ def _check_sizes(diagram, rules, problems):
         for what, value in (("W", strip.w), ("L", length), ("at", strip.at)):
             if value is not None and not table.on_grid(value, grid):
                 problems.append(f"{label}: {what} = {value} um is off the {grid} um grid")
+
+        # Hold a widened contact to the least width of its place and to the grid
+        sizes = element_widths(rules, length)
+        last = len(strip.elements) - 1
+        for index, element in enumerate(strip.elements):
+            if not isinstance(element, Contact) or element.width is None:
+                continue
+            least = sizes["end"] if index in (0, last) else sizes["contact"]
+            if nm(element.width) < least:
+                problems.append(f"{label}: {token_of(element)} is narrower than its least width {um(least):.3f} um")
+            if not table.on_grid(element.width, grid):
+                problems.append(f"{label}: {token_of(element)} is off the {grid} um grid")
 
 
 def _place(diagram, rules, width, problems):
@@ -403,6 +479,26 @@ def _transistors(placed, rules):
                 "w": strip.w, "l": strip.l or rules.devices.l_min,
             })
     return out
+
+
+def jog_shapes(rules, gate, centre, pad_y0, pad_y1):
+    """(name, box) of the poly that carries a gate sideways to a pad on another track, in nm.
+
+    The gate runs on at full width from its diffusion to a bar, one poly spacing past the gate contact
+    row, and a neck of poly width drops from the bar onto the pad.
+    """
+    draw = rules.draw
+    band, _, x0, x1, item = gate
+    width, space = nm(draw.poly_width), nm(draw.poly_space)
+    if band == "n":
+        bar = (min(x0, centre - width // 2), pad_y0 - space - width, max(x1, centre + width // 2), pad_y0 - space)
+        extension = (x0, item.y1, x1, bar[3])
+        neck = (centre - width // 2, bar[3], centre + width // 2, pad_y0)
+    else:
+        bar = (min(x0, centre - width // 2), pad_y1 + space, max(x1, centre + width // 2), pad_y1 + space + width)
+        extension = (x0, bar[1], x1, item.y0)
+        neck = (centre - width // 2, pad_y1, centre + width // 2, bar[1])
+    return [("extension", extension), ("jog", bar), ("jog neck", neck)]
 
 
 def _split_columns(gates, pad_of):
@@ -505,7 +601,7 @@ def measure(diagram, rules=None):
     half_pad = licon // 2 + nm(draw.poly_licon_side)
     cut_y0 = nm(bands.gate_contact_bottom)
     pad_y0, pad_y1 = cut_y0 - nm(draw.poly_licon_end), cut_y0 + licon + nm(draw.poly_licon_end)
-    poly, pad_boxes = [], []
+    poly, pad_boxes, jogs = [], [], []
     for device, (band, net, x0, x1, item) in gates.items():
         if band == "n":
             poly.append((net, device, (x0, item.y1, x1, item.y1 + cap)))
@@ -535,6 +631,10 @@ def measure(diagram, rules=None):
         cut = (centre - licon // 2, cut_y0, centre + licon // 2, cut_y0 + licon)
         pad_boxes.append((net, pad, box, cut))
         poly.append((net, f"pad {pad.track}", box))
+        if pad.jog:
+            jogs.extend((net, f"{pad.gates[0]} {name}", shape)
+                        for name, shape in jog_shapes(rules, gates[pad.gates[0]], centre, pad_y0, pad_y1))
+            continue
         for g in pad.gates:
             band, _, x0, x1, item = gates[g]
             shared = overlap(x0, x1, box[0], box[2])
@@ -543,8 +643,24 @@ def measure(diagram, rules=None):
                                 f"less than the poly width {draw.poly_width} um")
                 continue
             left, right = max(x0, box[0]), min(x1, box[2])
+
+            # Widen the neck to the gate where the end cap nearly meets the pad, so that no notch is left
+            gap = pad_y0 - item.y1 - cap if band == "n" else item.y0 - cap - pad_y1
+            if gap < nm(draw.poly_space):
+                left, right = x0, x1
             neck = (left, item.y1, right, pad_y0) if band == "n" else (left, pad_y1, right, item.y0)
             poly.append((net, f"{g} neck", neck))
+    poly += jogs
+
+    # Join pads of one net along the gate contact row
+    for bridge in diagram.bridges:
+        ends = [[net for net, pad, _, _ in pad_boxes if pad.track == track] for track in bridge.tracks]
+        if any(found != [bridge.net] for found in ends):
+            problems.append(f"bridge of {bridge.net} from track {bridge.tracks[0]} to {bridge.tracks[1]} does not "
+                            f"end on two pads of {bridge.net}")
+            continue
+        box = (track_x(rules, bridge.tracks[0]) - half_pad, pad_y0, track_x(rules, bridge.tracks[1]) + half_pad, pad_y1)
+        poly.append((bridge.net, f"bridge {bridge.tracks[0]}-{bridge.tracks[1]}", box))
     for name_a, name_b, gap in clashes(poly, nm(draw.poly_space)):
         problems.append(f"poly of {name_a} is {um(gap):.3f} um from {name_b}, less than {draw.poly_space} um")
 
@@ -560,6 +676,15 @@ def measure(diagram, rules=None):
             if spacing(box, diffusion) < nm(draw.poly_diff_space):
                 problems.append(f"pad at track {pad.track} is {um(spacing(box, diffusion)):.3f} um from "
                                 f"{band} diffusion, less than {draw.poly_diff_space} um")
+    for net, name, box in jogs:
+        device = name.split()[0]
+        for item in placed:
+            if item is gates[device][4] and name.endswith("extension"):
+                continue
+            diffusion = (item.x0, item.y0, item.x1, item.y1)
+            if spacing(box, diffusion) < nm(draw.poly_diff_space):
+                problems.append(f"{name} is {um(spacing(box, diffusion)):.3f} um from {item.strip.band} diffusion, "
+                                f"less than {draw.poly_diff_space} um")
     split_columns = _split_columns(gates, pad_of)
 
     # Build the li1 from rails, contact straps, pad straps, pin bars and channel crossings
@@ -574,8 +699,10 @@ def measure(diagram, rules=None):
             if high - low < licon:
                 problems.append(f"strip '{item.strip.text}' leaves {um(max(high - low, 0)):.3f} um for its {net} "
                                 f"contacts, less than the {draw.licon} um contact")
-            y0 = 0 if net == RAILS["n"] and band == "n" else low - end
-            y1 = height if net == RAILS["p"] and band == "p" else high + end
+                continue
+            rows = contact_rows(rules, item, net)
+            y0 = 0 if net == RAILS["n"] and band == "n" else rows[0] - end
+            y1 = height if net == RAILS["p"] and band == "p" else rows[-1] + licon + end
             li1.append((net, f"{band} contact {net}", (centre - licon // 2, y0, centre + licon // 2, y1)))
     strap_y0, strap_y1 = cut_y0 - nm(draw.li1_licon_end), cut_y0 + licon + nm(draw.li1_licon_end)
     for net, pad, box, cut in pad_boxes:
@@ -586,7 +713,8 @@ def measure(diagram, rules=None):
         if not 0 <= track < diagram.sites:
             problems.append(f"pin {pin} lies on track {track}, outside the cell")
         x = track_x(rules, track)
-        bars[pin] = (x - half_bar, nm(rules.pins.bottom), x + half_bar, nm(rules.pins.top))
+        bottom, top = diagram.extents.get(pin, (rules.pins.bottom, rules.pins.top))
+        bars[pin] = (x - half_bar, nm(bottom), x + half_bar, nm(top))
         li1.append((pin, f"pin {pin}", bars[pin]))
     for net, track in diagram.crossings.items():
         if not 0 <= track < diagram.sites:
@@ -608,13 +736,16 @@ def measure(diagram, rules=None):
                 problems.append(f"input {pin} drives no gate")
             elif not any(net == pin and pad.track == track for net, pad, _, _ in pad_boxes):
                 problems.append(f"input {pin} on track {track} has no pad of its own under it")
+            elif not overlap(bars[pin][1], bars[pin][3], strap_y0, strap_y1) > 0:
+                problems.append(f"input {pin} on track {track} stops short of its pad")
             continue
         bands_with = [band for band in BANDS if pin in contact_nets[band]]
         if not bands_with:
             problems.append(f"output {pin} is no drain")
         for band in bands_with:
             if not any(net == pin and overlap(centre - licon // 2, centre + licon // 2, bars[pin][0], bars[pin][2]) > 0
-                       for net, centre, _ in contacts[band]):
+                       and overlap(*contact_window(rules, item, net), bars[pin][1], bars[pin][3]) > 0
+                       for net, centre, item in contacts[band]):
                 problems.append(f"output {pin} on track {track} passes over no {pin} contact in the {band} band")
 
     # Cross the channel once for every other net contacted in both bands
@@ -637,9 +768,10 @@ def measure(diagram, rules=None):
     for net, track in diagram.crossings.items():
         places.setdefault(net, []).append(track_x(rules, track))
     for net, xs in sorted(places.items()):
-        if net in RAILS.values():
+        if net in RAILS.values() or net in diagram.met1:
             continue
-        cutting = [pin for pin, box in bars.items() if pin != net and min(xs) < (box[0] + box[2]) // 2 < max(xs)]
+        cutting = [pin for pin, box in bars.items() if pin != net and pin not in diagram.extents
+                   and min(xs) < (box[0] + box[2]) // 2 < max(xs)]
         if cutting:
             problems.append(f"pin {', '.join(cutting)} cuts the li1 of {net} in two")
 
@@ -653,7 +785,8 @@ def measure(diagram, rules=None):
         use = f"pin {used[index]}" if index in used else (f"crossing {crossing[0]}" if crossing else None)
         tracks.append({"index": index, "x": um(x), "use": use, "blocked": blocked})
 
-    return Result(diagram, width, available, band_sums, placed, transistors, split_columns, tracks, problems)
+    return Result(diagram, width, available, band_sums, placed, transistors, split_columns, tracks, problems,
+                  poly, pad_boxes, bars)
 
 
 def check(diagram, rules=None):
@@ -737,42 +870,47 @@ def figure(result, rules=None, scale=0.08):
 
 
 # Diagrams
-# The strip positions put every gate contact pad on an li1 track inside its gate. The p strips of the
-# latch cores sit 0.25 um off their n strips, so the two pads of each split column land on neighbouring
-# tracks.
+# The strip positions put every gate contact pad on an li1 track. A gate whose own tracks are taken reaches a
+# free neighbouring track through a jog beyond the gate contact row.
 
 DLXTP_1 = {
     "name": "ecrow__dlxtp_1",
     "sites": 17,
-    "about": "Static latch, transparent while GATE is high. An inverter makes GN from GATE. "
+    "about": "Static latch, transparent while GATE is high. Two inverters make GN and GP from GATE, so that GATE "
+             "drives one inverter and both clocked stages close one inverter delay after GN. "
              "D enters through a clocked inverter onto the storage node M, an inverter drives MB from M, "
              "and a clocked inverter feeds MB back onto M while GATE is low. "
              "A separate inverter drives Q from M, so Q follows D.",
     "strips": [
-        {"band": "n", "w": 0.42, "at": 0.43,
-         "sticks": "[VGND] MN2:D (n1) MN3:GATE [M] MN5:MB (n2) MN4:GN [VGND] MN1:GATE [GN]"},
-        {"band": "p", "w": 0.64, "at": 0.68,
-         "sticks": "[VPWR] MP2:D (p1) MP3:GN [M] MP5:MB (p2) MP4:GATE [VPWR] MP1:GATE [GN]"},
-        {"band": "n", "w": 0.75, "at": 5.09, "sticks": "[MB] MN6:M [VGND] MN7:M [Q]"},
-        {"band": "p", "w": 1.1, "at": 5.09, "sticks": "[MB] MP6:M [VPWR] MP7:M [Q]"},
+        {"band": "n", "w": 0.42, "at": 0.15, "sticks": "[VGND] MN1:GATE [GN]"},
+        {"band": "p", "w": 0.84, "at": 0.15, "sticks": "[VPWR] MP1:GATE [GN]"},
+        {"band": "n", "w": 0.53, "at": 1.52,
+         "sticks": "[GP] MN8:GN [VGND] MN2:D (n1) MN3:GP [M=0.53] MN4:GN (n2) MN5:MB [VGND] MN6:M [MB]"},
+        {"band": "p", "w": 0.84, "at": 1.52,
+         "sticks": "[GP] MP8:GN [VPWR] MP2:D (p1) MP3:GN [M=0.53] MP4:GP (p2) MP5:MB [VPWR] MP6:M [MB]"},
+        {"band": "n", "w": 1.07, "at": 6.94, "sticks": "[VGND] MN7:M [Q]"},
+        {"band": "p", "w": 1.47, "at": 6.94, "sticks": "[VPWR] MP7:M [Q]"},
     ],
     "pads": [
-        {"gates": "MN2 MP2", "track": 2},
-        {"gates": "MN3", "track": 3},
-        {"gates": "MP3", "track": 4},
-        {"gates": "MN5 MP5", "track": 5},
-        {"gates": "MN4", "track": 6},
-        {"gates": "MP4", "track": 7},
-        {"gates": "MN1 MP1", "track": 8},
-        {"gates": "MN6 MP6", "track": 11},
-        {"gates": "MN7 MP7", "track": 13},
+        {"gates": "MN1 MP1", "track": 1},
+        {"gates": "MN8 MP8", "track": 4},
+        {"gates": "MN2 MP2", "track": 5},
+        {"gates": "MP3", "track": 6, "jog": True},
+        {"gates": "MN3", "track": 7},
+        {"gates": "MP4", "track": 9},
+        {"gates": "MN4", "track": 10, "jog": True},
+        {"gates": "MN5 MP5", "track": 11},
+        {"gates": "MN6 MP6", "track": 12},
+        {"gates": "MN7 MP7", "track": 15},
     ],
     "pins": {
-        "D": {"direction": "input", "track": 2},
-        "GATE": {"direction": "input", "track": 3},
-        "Q": {"direction": "output", "track": 14},
+        "GATE": {"direction": "input", "track": 1, "bottom": 1.085, "top": 2.6},
+        "D": {"direction": "input", "track": 5, "bottom": 1.085, "top": 2.54},
+        "Q": {"direction": "output", "track": 16},
     },
-    "crossings": {"GN": 4, "MB": 5, "M": 9},
+    "crossings": {"GN": 2, "GP": 3, "M": 8, "MB": 13},
+    "met1": ["GN"],
+    "bridges": [{"net": "GP", "tracks": [7, 9]}, {"net": "M", "tracks": [12, 15]}],
 }
 
 DLCLKP_1 = {

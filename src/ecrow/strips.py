@@ -1,0 +1,83 @@
+"""Row cell shapes from a stick diagram."""
+
+from ecrow import sticks
+from ecrow import rules as table
+from ecrow.rules import nm
+
+
+def contact_rows(rules, item, net, limit=None):
+    """The diffusion contacts of a net in a placed strip, as the diagram measures them, refused if there are none."""
+    rows = sticks.contact_rows(rules, item, net, limit)
+    if not rows:
+        raise sticks.StickError(f"strip '{item.strip.text}' holds no {net} contact")
+    return rows
+
+
+def straps(result, rules=None, limits=None):
+    """(net, box) of the li1 strap over every diffusion contact, rail straps reaching their rail.
+
+    limits caps the contact count of a net in a band, as {(band, net): count}.
+    """
+    rules = rules or table.load()
+    licon, end = nm(rules.draw.licon), nm(rules.draw.li1_licon_end)
+    height = nm(rules.site.height)
+    found = []
+    for item in result.placed:
+        for index, (element, _, _) in enumerate(item.spans):
+            if not isinstance(element, sticks.Contact):
+                continue
+            x = sticks.contact_centre(rules, item.spans, index)
+            rows = contact_rows(rules, item, element.net, (limits or {}).get((item.strip.band, element.net)))
+            y0, y1 = rows[0] - end, rows[-1] + licon + end
+            if element.net == "VGND":
+                y0 = 0
+            if element.net == "VPWR":
+                y1 = height
+            found.append((element.net, (x - licon // 2, y0, x + licon // 2, y1)))
+    return found
+
+
+def draw(result, shapes, rules=None, limits=None):
+    """Add the diffusion, poly, contacts, straps and pins of a measured diagram to a cell's shapes."""
+    rules = rules or table.load()
+    draw_rules, bands = rules.draw, rules.bands
+    licon, cap = nm(draw_rules.licon), nm(draw_rules.poly_endcap)
+
+    # Diffusion strips and their gates
+    for item in result.placed:
+        shapes.add("diff", item.x0, item.y0, item.x1, item.y1)
+        for element, x0, x1 in item.spans:
+            if isinstance(element, sticks.Gate):
+                shapes.add("poly", x0, item.y0 - cap, x1, item.y1 + cap)
+
+    # End caps, necks, jogs, pads and bridges as the diagram measured them
+    for _, _, box in result.poly:
+        shapes.add("poly", *box)
+
+    # Diffusion contacts under their straps
+    for item in result.placed:
+        for index, (element, _, _) in enumerate(item.spans):
+            if isinstance(element, sticks.Contact):
+                x = sticks.contact_centre(rules, item.spans, index)
+                for y in contact_rows(rules, item, element.net, (limits or {}).get((item.strip.band, element.net))):
+                    shapes.add("licon1", x - licon // 2, y, x + licon // 2, y + licon)
+    for _, box in straps(result, rules, limits):
+        shapes.add("li1", *box)
+
+    # Gate contacts, their straps and one npc stripe along the row
+    end = nm(draw_rules.li1_licon_end)
+    npc = nm(draw_rules.npc_enclosure)
+    cuts = [cut for _, _, _, cut in result.pad_boxes]
+    for x0, y0, x1, y1 in cuts:
+        shapes.add("licon1", x0, y0, x1, y1)
+        shapes.add("li1", x0, y0 - end, x1, y1 + end)
+    if cuts:
+        bottom = nm(bands.gate_contact_bottom)
+        shapes.add("npc", min(c[0] for c in cuts) - npc, bottom - npc, max(c[2] for c in cuts) + npc,
+                   bottom + licon + npc)
+
+    # Pin bars
+    for pin, box in result.bars.items():
+        shapes.add("li1", *box)
+        shapes.pin(pin, "li1", *box)
+    return shapes
