@@ -155,3 +155,39 @@ def test_function_senses(text, pin, sense, sides):
     rule = function.Function(text)
     found, states = function.sense(rule, pin, [name for name in rule.inputs if name != pin])
     assert found == sense and len(states) == sides
+
+
+# Latch functions
+
+@pytest.mark.parametrize("spec, message", [
+    ("IQ", "not a table"),
+    ({"state": "IQ", "enable": "GATE"}, "no data_in"),
+    ({"state": "IQ", "enable": "CLK", "data_in": "D"}, "enable 'CLK' must name exactly one input"),
+    ({"state": "IQ", "enable": "!GATE", "data_in": "D"}, "enable '!GATE'"),
+    ({"state": "IQ", "enable": "GATE", "data_in": "GATE"}, "both GATE"),
+    ({"state": "D", "enable": "GATE", "data_in": "D"}, "no input"),
+    ({"state": "I Q", "enable": "GATE", "data_in": "D"}, "no input"),
+])
+def test_bad_latch_refused(spec, message):
+    with pytest.raises(function.FunctionError, match=message):
+        function.Latch(spec, ["D", "GATE"])
+
+
+def test_latch_states_store_only_while_closed():
+    latch = function.Latch({"state": "IQ", "enable": "GATE", "data_in": "D"}, ["D", "GATE"])
+    states = latch.states(["D", "GATE"])
+    print(states)
+    assert len(states) == 6
+    assert [stored for state, stored in states if state["GATE"]] == [None, None]
+    assert sorted(stored for state, stored in states if not state["GATE"]) == [0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("text, sense", [("IQ", "positive_unate"), ("!IQ", "negative_unate"), ("IQ & D", None),
+                                         ("D", None)])
+def test_latch_output_senses(text, sense):
+    latch = function.Latch({"state": "IQ", "enable": "GATE", "data_in": "D"}, ["D", "GATE"])
+    if sense:
+        assert latch.output_sense(function.Function(text)) == sense
+    else:
+        with pytest.raises(function.FunctionError, match="alone"):
+            latch.output_sense(function.Function(text))

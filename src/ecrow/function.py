@@ -4,6 +4,7 @@ import itertools
 import re
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class FunctionError(Exception):
@@ -130,3 +131,44 @@ def sense(function, pin, others):
     if rising and falling:
         return "non_unate", sides
     return ("positive_unate" if rising else "negative_unate"), sides
+
+
+class Latch:
+    """A transparent latch: its state name, the input that opens it and the input that it stores."""
+
+    def __init__(self, spec, inputs):
+        if not isinstance(spec, dict):
+            raise FunctionError(f"latch {spec!r} is not a table of state, enable and data_in")
+        missing = [key for key in ("state", "enable", "data_in") if not isinstance(spec.get(key), str)]
+        if missing:
+            raise FunctionError(f"latch {spec!r} has no {', '.join(missing)}")
+        self.state, self.enable, self.data = spec["state"], spec["enable"], spec["data_in"]
+        if not NAME.fullmatch(self.state) or self.state in inputs:
+            raise FunctionError(f"latch state {self.state!r} must be a name that is no input")
+
+        # Take one input each, so that the arcs and constraints have one related pin
+        for key, name in (("enable", self.enable), ("data_in", self.data)):
+            if name not in inputs:
+                raise FunctionError(f"latch {key} {name!r} must name exactly one input of {', '.join(inputs)}")
+        if self.enable == self.data:
+            raise FunctionError(f"latch enable and data_in are both {self.enable}")
+
+    @property
+    def inverted(self):
+        return f"{self.state}_N"
+
+    def states(self, inputs):
+        """(input levels, stored level) of every state: the stored level is None while the latch is open."""
+        found = []
+        for state in states(inputs):
+            if state[self.enable]:
+                found.append((state, None))
+            else:
+                found += [(state, 0), (state, 1)]
+        return found
+
+    def output_sense(self, rule):
+        """positive_unate or negative_unate: how an output function follows the state."""
+        if set(rule.inputs) != {self.state}:
+            raise FunctionError(f"function {rule.text!r} must read the latch state {self.state} alone")
+        return sense(rule, self.state, [])[0]
