@@ -1,5 +1,8 @@
 """Liberty writer, reader and pin function tests."""
 
+import shutil
+import subprocess
+
 import pytest
 
 from ecrow import characterise, function, liberty
@@ -155,6 +158,129 @@ def test_function_senses(text, pin, sense, sides):
     rule = function.Function(text)
     found, states = function.sense(rule, pin, [name for name in rule.inputs if name != pin])
     assert found == sense and len(states) == sides
+
+
+# Latches
+
+CONSTRAINT_SLEWS = [0.02, 0.3, 3.5]
+
+
+def square(first, step=0.01):
+    return [[first + step * (3 * i + j) for j in range(3)] for i in range(3)]
+
+
+def latch(**changes):
+    checks = [{"related_pin": "GATE", "type": "setup_falling", "index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
+               "rise_constraint": square(0.24), "fall_constraint": square(0.32)},
+              {"related_pin": "GATE", "type": "hold_falling", "index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
+               "rise_constraint": square(-0.21), "fall_constraint": square(-0.31)}]
+    width = {"related_pin": "GATE", "type": "min_pulse_width", "index_1": CONSTRAINT_SLEWS,
+             "rise_constraint": [0.3176, 0.501, 5.8343]}
+    data_arc = inverter()["pins"][1]["arcs"][0] | {"related_pin": "D", "sense": "positive_unate"}
+    enable_arc = data_arc | {"related_pin": "GATE", "sense": "non_unate", "type": "rising_edge"}
+    cell = {"name": "ecrow__dlxtp_1", "area": 33.2112,
+            "leakage": [("!D&!GATE&!Q", 0.0254), ("!D&!GATE&Q", 0.0357), ("!D&GATE", 0.0114)],
+            "latch": {"names": ("IQ", "IQ_N"), "enable": "GATE", "data_in": "D"},
+            "pins": [{"name": "D", "direction": "input", "capacitance": 0.0015, "rise_capacitance": 0.0016,
+                      "fall_capacitance": 0.0015, "constraints": checks},
+                     {"name": "GATE", "direction": "input", "clock": True, "capacitance": 0.003,
+                      "rise_capacitance": 0.003, "fall_capacitance": 0.003, "constraints": [width]},
+                     {"name": "Q", "direction": "output", "function": "IQ", "max_capacitance": 0.16,
+                      "max_transition": 3.5, "arcs": [data_arc, enable_arc]}]}
+    for key, value in changes.items():
+        pin, _, field = key.partition("__")
+        cell["pins"][["D", "GATE", "Q"].index(pin)].update({field: value})
+    return cell
+
+
+def latch_library(cell=None):
+    return liberty.library("test", CORNER, SLEWS, LOADS, [inverter(), cell or latch()], CONSTRAINT_SLEWS)
+
+
+def test_latch_reads_back():
+    top = liberty.parse(latch_library())
+    cell = top.one("cell", "ecrow__dlxtp_1")
+    group = cell.one("latch")
+    print(group.names, group.attributes)
+    assert group.names == ["IQ", "IQ_N"] and group.attributes == {"enable": "GATE", "data_in": "D"}
+    assert cell.one("pin", "GATE").attributes["clock"] == "true"
+    setup, hold = cell.one("pin", "D").find("timing")
+    assert (setup.attributes["timing_type"], hold.attributes["timing_type"]) == ("setup_falling", "hold_falling")
+    index_1, index_2, values = hold.table("fall_constraint")
+    assert index_1 == index_2 == CONSTRAINT_SLEWS and values[2][1] == pytest.approx(-0.31 + 0.07)
+    slews, widths = cell.one("pin", "GATE").one("timing").line_table("rise_constraint")
+    assert slews == CONSTRAINT_SLEWS and widths == pytest.approx([0.3176, 0.501, 5.8343])
+    enable = [timing for timing in cell.one("pin", "Q").find("timing") if timing.attributes["related_pin"] == "GATE"]
+    assert enable[0].attributes["timing_type"] == "rising_edge" and enable[0].attributes["timing_sense"] == "non_unate"
+    assert [group.name for group in top.find("lu_table_template")] == ["delay_7x7", "constraint_3x3", "width_3"]
+
+
+def test_constraint_templates_only_with_constraints():
+    text = liberty.library("test", CORNER, SLEWS, LOADS, [inverter()])
+    assert "constraint_3x3" not in text and "width_3" not in text
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"D__constraints": [{"related_pin": "GATE", "type": "setup_falling", "index_1": CONSTRAINT_SLEWS,
+                          "index_2": CONSTRAINT_SLEWS}]}, "no rise_constraint or fall_constraint"),
+    ({"D__constraints": [{"related_pin": "GATE", "type": "setup_falling", "index_1": CONSTRAINT_SLEWS,
+                          "index_2": CONSTRAINT_SLEWS, "rise_constraint": square(0.2)[:2]}]}, "not 3 by 3"),
+    ({"GATE__constraints": [{"related_pin": "GATE", "type": "min_pulse_width", "index_1": CONSTRAINT_SLEWS,
+                             "rise_constraint": [0.3, -0.001, 5.8]}]}, "negative"),
+    ({"GATE__constraints": [{"related_pin": "GATE", "type": "min_pulse_width", "index_1": CONSTRAINT_SLEWS,
+                             "rise_constraint": [0.3, 0.5]}]}, "not 1 by 3"),
+    ({"GATE__constraints": [{"related_pin": "GATE", "type": "min_pulse_width", "index_1": [0.02, 0.3, 0.3],
+                             "rise_constraint": [0.3, 0.5, 0.6]}]}, "not increasing"),
+])
+def test_bad_constraint_refused(changes, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        latch_library(latch(**changes))
+
+
+def test_negative_setup_and_hold_accepted():
+    changes = {"D__constraints": [{"related_pin": "GATE", "type": "hold_falling", "index_1": CONSTRAINT_SLEWS,
+                                   "index_2": CONSTRAINT_SLEWS, "rise_constraint": square(-1.2),
+                                   "fall_constraint": square(-0.001)}]}
+    assert "-1.2, " in latch_library(latch(**changes))
+
+
+@pytest.mark.parametrize("table, message", [
+    ('index_1 ("0.02, x, 3.5") ; values ("1, 2, 3") ;', "cannot be read"),
+    ('index_1 ("0.02, 0.3, 3.5") ; values ("1, 2, 3", "4, 5, 6") ;', "cannot be read"),
+    ('values ("1, 2, 3") ;', "cannot be read"),
+    ('index_1 ("0.02, 0.3, 3.5") ; values ("1, 2") ;', "2 values for 3 slews"),
+])
+def test_bad_line_table_refused(table, message):
+    top = liberty.parse(f"library (x) {{ cell (a) {{ pin (GATE) {{ timing () {{ rise_constraint (width_3) {{ {table} }} "
+                        "} } } }")
+    with pytest.raises(liberty.LibertyError, match=message):
+        top.one("cell").one("pin").one("timing").line_table("rise_constraint")
+
+
+def read_by(command, script, tmp_path):
+    """Output of a tool reading the written library, which must finish without a warning."""
+    if not shutil.which(command[0]):
+        pytest.fail(f"{command[0]} is not on PATH", pytrace=False)
+    (tmp_path / "ecrow__tt_025C_3v30.lib").write_text(latch_library())
+    run = subprocess.run([*command, script], capture_output=True, text=True, timeout=120, cwd=tmp_path,
+                         stdin=subprocess.DEVNULL)
+    text = run.stdout + run.stderr
+    print(text[-600:])
+    assert run.returncode == 0
+    assert "warning" not in text.lower() and "error" not in text.lower()
+    return text
+
+
+def test_opensta_reads_the_latch(tmp_path):
+    (tmp_path / "read.tcl").write_text("read_liberty ecrow__tt_025C_3v30.lib\n"
+                                       "report_lib_cell ecrow__tt_025C_3v30/ecrow__dlxtp_1\n")
+    text = read_by(["sta", "-no_init", "-no_splash", "-exit"], "read.tcl", tmp_path)
+    assert "Latch D to Q" in text and "Latch En to Q" in text and "setup" in text and "width" in text
+
+
+def test_yosys_reads_the_latch(tmp_path):
+    text = read_by(["yosys", "-p"], "read_liberty -lib ecrow__tt_025C_3v30.lib", tmp_path)
+    assert "Imported 2 cell types" in text
 
 
 # Latch functions

@@ -88,12 +88,22 @@ class Writer:
             self.line("  " + row + (", \\" if index < len(rows) - 1 else ") ;"))
         self.close()
 
+    def line_table(self, kind, template, index_1, values):
+        """A table over one variable."""
+        name = f"{kind} ({template})"
+        check_index(f"{name} index_1", index_1)
+        check_values(name, [values], 1, len(index_1))
+        self.open(kind, template)
+        self.line(f'index_1 ("{", ".join(number(v) for v in index_1)}") ;')
+        self.line(f'values ("{", ".join(number(v) for v in values)}") ;')
+        self.close()
+
     def text(self):
         return "\n".join(self.lines) + "\n"
 
 
-def library(header, corner, slews, loads, cells):
-    """The text of one corner's library."""
+def library(header, corner, slews, loads, cells, constraint_slews=None):
+    """The text of one corner's library, with the constraint templates where constraint slews are given."""
     out = Writer()
     out.lines.append(f"/* {header} */")
 
@@ -144,6 +154,18 @@ def library(header, corner, slews, loads, cells):
         out.line(f'index_1 ("{", ".join(number(v) for v in slews)}") ;')
         out.line(f'index_2 ("{", ".join(number(v) for v in loads)}") ;')
         out.close()
+    if constraint_slews is not None:
+        check_index("constraint_3x3 index_1", constraint_slews)
+        out.open("lu_table_template", "constraint_3x3")
+        out.attribute("variable_1", "related_pin_transition")
+        out.attribute("variable_2", "constrained_pin_transition")
+        out.line(f'index_1 ("{", ".join(number(v) for v in constraint_slews)}") ;')
+        out.line(f'index_2 ("{", ".join(number(v) for v in constraint_slews)}") ;')
+        out.close()
+        out.open("lu_table_template", "width_3")
+        out.attribute("variable_1", "related_pin_transition")
+        out.line(f'index_1 ("{", ".join(number(v) for v in constraint_slews)}") ;')
+        out.close()
 
     for cell in cells:
         write_cell(out, cell)
@@ -174,6 +196,12 @@ def write_cell(out, cell):
         out.attribute("pg_type", kind)
         out.attribute("voltage_name", name)
         out.close()
+    if "latch" in cell:
+        latch = cell["latch"]
+        out.open("latch", ", ".join(f'"{name}"' for name in latch["names"]))
+        out.attribute("enable", latch["enable"], quoted=True)
+        out.attribute("data_in", latch["data_in"], quoted=True)
+        out.close()
 
     for pin in cell.get("pins", []):
         label = f"{cell['name']} pin {pin['name']}"
@@ -182,6 +210,8 @@ def write_cell(out, cell):
         out.attribute("related_power_pin", "VPWR")
         out.attribute("related_ground_pin", "VGND")
         if pin["direction"] == "input":
+            if pin.get("clock"):
+                out.attribute("clock", "true")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 check_scalar(f"{label} {key}", pin[key])
                 out.attribute(key, number(pin[key]))
@@ -191,11 +221,13 @@ def write_cell(out, cell):
                 if key in pin:
                     check_scalar(f"{label} {key}", pin[key])
                     out.attribute(key, number(pin[key]))
+        for check in pin.get("constraints", []):
+            write_constraint(out, label, check)
         for arc in pin.get("arcs", []):
             out.open("timing")
             out.attribute("related_pin", arc["related_pin"], quoted=True)
             out.attribute("timing_sense", arc["sense"])
-            out.attribute("timing_type", "combinational")
+            out.attribute("timing_type", arc.get("type", "combinational"))
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 out.table(kind, "delay_7x7", arc["slews"], arc["loads"], arc[kind], negative=kind.startswith("cell"))
             out.close()
@@ -205,6 +237,22 @@ def write_cell(out, cell):
                 out.table(kind, "energy_7x7", arc["slews"], arc["loads"], arc[kind], negative=True)
             out.close()
         out.close()
+    out.close()
+
+
+def write_constraint(out, label, check):
+    """A setup, hold or pulse width timing group: 3 by 3 tables, or a line over the related pin's slew."""
+    out.open("timing")
+    out.attribute("related_pin", check["related_pin"], quoted=True)
+    out.attribute("timing_type", check["type"])
+    edges = [edge for edge in ("rise_constraint", "fall_constraint") if edge in check]
+    if not edges:
+        raise LibertyError(f"{label} {check['type']}: no rise_constraint or fall_constraint")
+    for edge in edges:
+        if "index_2" in check:
+            out.table(edge, "constraint_3x3", check["index_1"], check["index_2"], check[edge], negative=True)
+        else:
+            out.line_table(edge, "width_3", check["index_1"], check[edge])
     out.close()
 
 
@@ -251,6 +299,20 @@ class Group:
         if len(found) != 1:
             raise LibertyError(f"{self.kind} {self.name}: {len(found)} groups {kind} {name or ''}, not one")
         return found[0]
+
+    def line_table(self, kind):
+        """A table over one variable: its index and values as numbers."""
+        group = self.one(kind)
+        try:
+            index_1 = [float(v) for v in group.attributes["index_1"][0].split(",")]
+            (row,) = group.attributes["values"]
+            values = [float(v) for v in row.split(",")]
+        except (KeyError, ValueError) as error:
+            raise LibertyError(f"{self.kind} {self.name}: table {kind} cannot be read ({error})") from None
+        if len(values) != len(index_1):
+            raise LibertyError(f"{self.kind} {self.name}: table {kind} has {len(values)} values for "
+                               f"{len(index_1)} slews")
+        return index_1, values
 
     def table(self, kind):
         """A table's index and values as numbers."""
