@@ -1,5 +1,6 @@
 """Characteriser tests."""
 
+import dataclasses
 import os
 import shutil
 import subprocess
@@ -275,3 +276,433 @@ def test_buffer_output_follows_its_input(tmp_path):
     assert job.points[0]["edges"] == ("rise", "fall")
     assert 0.05 < edges["rise"]["delay"] < 1.0 and 0.05 < edges["fall"]["delay"] < 1.0
     assert edges["rise"]["energy"] > 0
+
+
+# Latch inputs
+
+LATCH_NETLIST = CASES / "characterise" / "dlxtp_1_schematic.spice"
+CORNER = characterise.Corner("tt_025C_3v30", "tt", 3.3, 25)
+SEARCH_KEYS = {"constraint_slew_indices": [0, 3, 6], "constraint_load_index": 3, "search_count": 20,
+               "search_resolution": 0.001, "watch": 3.0, "pushout": 0.1}
+
+
+def search_rules(**changes):
+    rules = grid_rules(**{**SEARCH_KEYS, **changes})
+    rules.simulation = SimpleNamespace(constraint_step=0.002)
+    return rules
+
+
+def latch_cell(netlist=LATCH_NETLIST):
+    from ecrow import function
+    latch = function.Latch({"state": "IQ", "enable": "GATE", "data_in": "D"}, ["D", "GATE"])
+    return characterise.Cell("ecrow__dlxtp_1", 33.2112, ["D", "GATE"], {"Q": function.Function("IQ")},
+                             characterise.read_ports("ecrow__dlxtp_1", netlist), Path(netlist).resolve(), 1.0, latch)
+
+
+def table_search(*slews):
+    """The rule table's grid and search, narrowed to some slews."""
+    from ecrow import rules
+    table = rules.load()
+    grid = characterise.read_grid(table)
+    search = characterise.read_search(table, grid)
+    return grid, (dataclasses.replace(search, slews=list(slews)) if slews else search)
+
+
+def test_search_of_the_rule_table_is_read():
+    grid, search = table_search()
+    print(search)
+    assert search.slews == [0.02, 0.3, 3.5] and search.load == 0.0094
+    assert 0 < search.resolution <= 0.002 and search.count >= 4
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"constraint_slew_indices": [0, 3]}, "3 indices"),
+    ({"constraint_slew_indices": [0, 3, 7]}, "3 indices"),
+    ({"constraint_slew_indices": [3, 3, 6]}, "not increasing"),
+    ({"constraint_slew_indices": [6, 3, 0]}, "not increasing"),
+    ({"constraint_slew_indices": [0, 3.0, 6]}, "whole number"),
+    ({"constraint_load_index": 7}, "off the grid"),
+    ({"search_count": 3}, "under 4"),
+    ({"search_count": "many"}, "whole number"),
+    ({"search_resolution": 0.0020001}, "at most"),
+    ({"search_resolution": 0.0}, "above 0"),
+    ({"search_resolution": "fine"}, "no readable"),
+    ({"watch": 0.0}, "out of range"),
+    ({"pushout": 1.0}, "out of range"),
+])
+def test_bad_search_refused(changes, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.read_search(search_rules(**changes), characterise.read_grid(search_rules()))
+
+
+def test_search_at_its_limits_accepted():
+    rules = search_rules(search_count=4, search_resolution=0.002)
+    search = characterise.read_search(rules, characterise.read_grid(rules))
+    assert search.count == 4 and search.resolution == 0.002
+
+
+def test_search_missing_refused():
+    rules = search_rules()
+    del rules.characterisation.watch
+    with pytest.raises(characterise.CharacteriseError, match="no readable constraint search"):
+        characterise.read_search(rules, characterise.read_grid(rules))
+    with pytest.raises(characterise.CharacteriseError, match="no \\[characterisation\\]"):
+        characterise.read_search(SimpleNamespace(), None)
+
+
+def latch_module(**changes):
+    values = {"NAME": "ecrow__dlxtp_1", "PINS": {"D": "INPUT", "GATE": "INPUT", "Q": "OUTPUT"},
+              "FUNCTIONS": {"Q": "IQ"}, "LATCH": {"state": "IQ", "enable": "GATE", "data_in": "D"}}
+    values.update(changes)
+    return SimpleNamespace(**{key: value for key, value in values.items() if value is not None})
+
+
+@pytest.fixture
+def latch_views(tmp_path):
+    (tmp_path / "ecrow__dlxtp_1.spice").write_text(LATCH_NETLIST.read_text())
+    (tmp_path / "ecrow__dlxtp_1.lef").write_text("MACRO ecrow__dlxtp_1\n  SIZE 8.160 BY 4.070 ;\nEND ecrow__dlxtp_1\n")
+    return tmp_path
+
+
+def test_latch_described(latch_views, monkeypatch):
+    monkeypatch.setattr(characterise.cells, "module", lambda name: latch_module())
+    cell = characterise.describe("ecrow__dlxtp_1", latch_views, latch_views)
+    print(cell.ports, cell.latch.enable, cell.latch.data, cell.area)
+    assert (cell.latch.state, cell.latch.enable, cell.latch.data) == ("IQ", "GATE", "D")
+    assert cell.ports == ["D", "GATE", "Q", "VGND", "VPWR"] and cell.area == pytest.approx(33.2112)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"LATCH": None}, "reads IQ, which are no inputs"),
+    ({"LATCH": {"state": "IQ", "enable": "CLK", "data_in": "D"}}, "ecrow__dlxtp_1: latch enable 'CLK'"),
+    ({"FUNCTIONS": {"Q": "IQ & D"}}, "must read the latch state IQ alone"),
+])
+def test_bad_latch_described(changes, message, latch_views, monkeypatch):
+    monkeypatch.setattr(characterise.cells, "module", lambda name: latch_module(**changes))
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.describe("ecrow__dlxtp_1", latch_views, latch_views)
+
+
+def test_latch_jobs_need_a_search():
+    grid, search = table_search()
+    names = [job.name for job in characterise.jobs(latch_cell(), CORNER, grid, 0.002, search)]
+    print(names)
+    assert names == ["leakage", "capacitance", "D_to_Q", "GATE_to_Q", "setup_rise", "setup_fall", "hold_rise",
+                     "hold_fall", "pulse_high"]
+    with pytest.raises(characterise.CharacteriseError, match="needs the constraint search"):
+        characterise.jobs(latch_cell(), CORNER, grid, 0.002)
+
+
+# Latch judges
+
+def constraint_job(kind="setup", edge="rise", *slews):
+    grid, search = table_search(*slews)
+    return characterise.constraint_job(latch_cell(), CORNER, grid, search, kind, edge)
+
+
+def search_output(job, status=1, value=0.25e-9):
+    results = {}
+    for k in range(len(job.points)):
+        results.update({f"res_{k}": value + k * 1e-12, f"count_{k}": 9.0, f"status_{k}": 1.0, f"ref_{k}": 0.4e-9})
+    results["status_0"] = float(status)
+    return results
+
+
+def test_found_values_fill_the_table():
+    job = constraint_job()
+    table = characterise.constraint_table(job, search_output(job))
+    print(table)
+    for k, point in enumerate(job.points):
+        assert table[point["i"]][point["j"]] == pytest.approx(0.25 + k * 0.001)
+
+
+@pytest.mark.parametrize("status, reason", [
+    (2, "passes even at the least offset"),
+    (3, "does not converge within 9 simulations"),
+    (4, "a transient stops short of its end"),
+    (5, "the reference run does not settle"),
+    (6, "fails even at the greatest offset"),
+    (7, "stops with status 7"),
+])
+def test_stopped_search_names_the_point(status, reason):
+    job = constraint_job()
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.search_values(job, search_output(job, status))
+    print(error.value)
+    assert str(error.value).startswith("ecrow__dlxtp_1 at tt_025C_3v30, job setup_rise, point 0 "
+                                       "(GATE slew 0.02 ns, D slew 0.02 ns, load 0.0094 pF): ")
+    assert reason in str(error.value)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("res_0 = 2.5e-10\ncount_0 = 9\nstatus_0 = 1\n", "no ref_0"),
+    ("res_0 = 2.5o-10\ncount_0 = 9\nstatus_0 = 1\nref_0 = 4e-10\n", "res_0 reads '2.5o-10'"),
+    ("res_0 = 2.5e-10\ncount_0 = 9\nstatus_0 = 1\nstatus_0 = 1\nref_0 = 4e-10\n", "printed twice"),
+])
+def test_bad_search_output_refused(text, message):
+    job = constraint_job("setup", "rise", 0.3)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.parse(job, text)
+
+
+def test_greatest_width_in_both_orders():
+    assert characterise.greatest([0.31, 0.21]) == 0.31
+    assert characterise.greatest([0.21, 0.31]) == 0.31
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.greatest([])
+
+
+@pytest.mark.parametrize("rise, fall", [(0.21, 0.32), (0.32, 0.21)])
+def test_pulse_width_takes_the_wider_edge(rise, fall):
+    grid, search = table_search(0.02)
+    job = characterise.pulse_job(latch_cell(), CORNER, grid, search)
+    results = search_output(job)
+    for k, point in enumerate(job.points):
+        results[f"res_{k}"] = (rise if point["edge"] == "rise" else fall) * 1e-9
+    assert characterise.pulse_widths(job, results) == [pytest.approx(0.32)]
+
+
+def leakage_output(job, **volts):
+    results = {}
+    for k, point in enumerate(job.points):
+        results[f"p_{k}"] = 3e-11
+        results[f"o0_{k}"] = point["shown"]["Q"] * 3.3
+    for name, value in volts.items():
+        results[name] = value
+    return results
+
+
+def test_latch_leakage_states_and_conditions():
+    grid, _ = table_search()
+    job = characterise.leakage_job(latch_cell(), CORNER, grid, 0.002)
+    found = characterise.latch_leakage(job, leakage_output(job), 0.02)
+    print(found)
+    assert [when for when, _ in found] == ["!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE", "D&!GATE&!Q", "D&!GATE&Q", "D&GATE"]
+
+
+@pytest.mark.parametrize("volts, holds", [(0.0659, True), (0.0661, False), (3.2341, True), (3.2339, False)])
+def test_latch_leakage_state_just_past_the_settled_band(volts, holds):
+    # Point 0 stores 0 and point 1 stores 1; 2 % of 3.3 V is 0.066 V
+    grid, _ = table_search()
+    job = characterise.leakage_job(latch_cell(), CORNER, grid, 0.002)
+    results = leakage_output(job, **{"o0_0" if volts < 1 else "o0_1": volts})
+    if holds:
+        characterise.latch_leakage(job, results, 0.02)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="so the stored value is lost"):
+            characterise.latch_leakage(job, results, 0.02)
+
+
+def enable_arc_output(job, **changes):
+    results = {}
+    for k in range(len(job.points)):
+        for n, (start, end) in ((1, (0.0, 3.3)), (2, (3.3, 0.0))):
+            results.update({f"d{n}_{k}": 3e-10, f"s{n}_{k}": 2e-10, f"q{n}_{k}": -1e-13, f"b{n}_{k}": 1e-11,
+                            f"i{n}_{k}": 1e-11, f"u{n}_{k}": start, f"v{n}_{k}": end})
+    results.update(changes)
+    return results
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({}, None),
+    ({"u1_0": 0.0659}, None),
+    ({"u1_0": 0.0661}, "starts its rise at 0.0661 V, not from the stored value"),
+    ({"u2_0": 3.2339}, "starts its fall at 3.234 V"),
+    ({"v2_0": 0.0661}, "ends its fall at 0.0661 V, not settled"),
+])
+def test_enable_arc_must_start_from_the_stored_value(changes, message):
+    grid = characterise.Grid([0.12], [0.0094], 0, 1.0, 60.0, 0.02, 0.1)
+    job = characterise.enable_arc_job(latch_cell(), CORNER, grid, "Q", "positive_unate", 0.002)
+    if message is None:
+        edges = characterise.edge_results(job, enable_arc_output(job, **changes))[0]
+        assert edges["rise"]["delay"] == pytest.approx(0.3)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match=message):
+            characterise.edge_results(job, enable_arc_output(job, **changes))
+
+
+RAW = """Title: * leakage
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(q)	voltage
+	2	v(xdut.m)	voltage
+	3	i(vpwr)	current
+Values:
+ 0	0.000000e+00
+	1.0e-09
+	2.0
+	-3.0e-11
+ 1	1.000000e-09
+	2.0e-09
+	3.3
+	-4.0e-11
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no raw file"),
+    ("Title: x\n", "no ASCII raw file"),
+    (RAW.replace("\t3.3\n", "\t3.x\n"), "not a number"),
+    (RAW.replace("\t-4.0e-11\n", ""), "do not fill rows"),
+])
+def test_bad_raw_file_refused(text, message, tmp_path):
+    path = tmp_path / "state_0.raw"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.last_values(path)
+
+
+def test_raw_file_gives_the_last_node_voltages(tmp_path):
+    path = tmp_path / "state_0.raw"
+    path.write_text(RAW)
+    assert characterise.last_values(path) == {"q": 2.0e-09, "xdut.m": 3.3}
+
+
+# Latch against ngspice
+# The searches run on the development netlist at tt. The sweep decks (tests/cases/characterise/dlxtp_1_*_sweep.sp)
+# have their own sources and longer windows, and are judged here by the criteria of doc/characterisation.rst.
+
+SWEEP_STEP = 0.002
+SETTLED = 0.02 * 3.3
+
+
+def kit():
+    """The combined models, or a failure that names what is missing."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH", pytrace=False)
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / characterise.MODELS).is_file():
+        pytest.fail(f"no combined models at $PDK_ROOT/{characterise.MODELS}", pytrace=False)
+    return Path(root) / characterise.MODELS
+
+
+def searched(job, folder):
+    """The found value of every point of a job, in ns."""
+    results = characterise.run(job, folder, kit())
+    values = characterise.search_values(job, results)
+    for k, (point, value) in enumerate(zip(job.points, values)):
+        print(f"{job.name} {point['about']}: {value:.4f} ns after {results[f'count_{k}']:.0f} runs")
+    return values
+
+
+def sweep(deck, folder, found, **settings):
+    """Run a sweep deck at the found value, 10 ps short of it and over seven 2 ps steps around it; return its rows."""
+    folder.mkdir(parents=True)
+    (folder / "models.spice").write_text(f'.lib "{kit()}" tt\n')
+    (folder / "dut.spice").write_text(LATCH_NETLIST.read_text())
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=7\n")
+    start = (round(found / SWEEP_STEP) - 3) * SWEEP_STEP
+    times = {"probe_found": found, "probe_past": found - 0.010, "sweep_start": start}
+    values = {**{key: value * 1e-9 for key, value in times.items()}, "sweep_count": 7, **settings}
+    (folder / "offsets.spice").write_text("".join(f".csparam {key}={value:.9g}\n" for key, value in values.items()))
+    run = subprocess.run(["ngspice", "-b", str(CASES / "characterise" / deck)], cwd=folder, capture_output=True,
+                         text=True, env={**os.environ, "OMP_NUM_THREADS": "1"}, stdin=subprocess.DEVNULL)
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    lines = run.stdout.splitlines()
+    reference = [list(map(float, line.split()[1:])) for line in lines if line.startswith("reference ")]
+    rows = [list(map(float, line.split()[1:])) for line in lines if line.startswith("point ")]
+    assert run.returncode == 0 and len(reference) == 1 and len(rows) == 9, f"see {folder / 'ngspice.log'}"
+    return reference[0], {int(row[0]): [row[1] * 1e9, *row[2:]] for row in rows}
+
+
+def sweep_boundary(rows, passes):
+    """The least swept offset from which every larger one passes; the sweep must fail at its start."""
+    grid = [rows[n] for n in sorted(rows) if n >= 0]
+    verdicts = [passes(row) for row in grid]
+    print("sweep " + " ".join(f"{row[0]:.3f}:{'pass' if verdict else 'fail'}" for row, verdict in zip(grid, verdicts)))
+    assert not verdicts[0] and verdicts[-1], "the sweep does not bracket the boundary"
+    first = max(index for index, verdict in enumerate(verdicts) if not verdict) + 1
+    return grid[first][0]
+
+
+def judged(found, reference, rows, passes):
+    """Check the probes and the sweep against the found value."""
+    boundary = sweep_boundary(rows, passes)
+    print(f"found {found:.4f} ns, sweep {boundary:.4f} ns, reference {reference}")
+    assert passes(rows[-2]), "the found value does not keep the data"
+    assert not passes(rows[-1]), "10 ps past the found value still keeps the data"
+    assert abs(boundary - found) <= SWEEP_STEP + 0.001
+
+
+def test_setup_holds_against_a_fine_sweep(tmp_path):
+    grid, search = table_search(0.3)
+    found = searched(characterise.constraint_job(latch_cell(), CORNER, grid, search, "setup", "rise"), tmp_path)[0]
+    reference, rows = sweep("dlxtp_1_constraint_sweep.sp", tmp_path / "sweep", found, mode=1)
+    bound = 1.1 * (reference[0] - reference[1])
+
+    # Q must cross within the delay bound and still be high at the end
+    def passes(row):
+        _, cross, moved, _, ending = row
+        return cross > 0 and cross - moved <= bound and abs(ending - 3.3) <= SETTLED
+    judged(found, reference, rows, passes)
+
+
+def test_hold_holds_against_a_fine_sweep(tmp_path):
+    grid, search = table_search(0.3)
+    found = searched(characterise.constraint_job(latch_cell(), CORNER, grid, search, "hold", "rise"), tmp_path)[0]
+    reference, rows = sweep("dlxtp_1_constraint_sweep.sp", tmp_path / "sweep", found, mode=0)
+
+    # Q must never reach half the swing and must end low
+    def passes(row):
+        _, _, _, top, ending = row
+        return top < 1.65 and abs(ending) <= SETTLED
+    judged(found, reference, rows, passes)
+
+
+def test_pulse_width_holds_against_a_fine_sweep(tmp_path):
+    grid, search = table_search(0.02)
+    job = characterise.pulse_job(latch_cell(), CORNER, grid, search)
+    values = searched(job, tmp_path)
+    found = next(value for point, value in zip(job.points, values) if point["edge"] == "fall")
+    reference, rows = sweep("dlxtp_1_pulse_sweep.sp", tmp_path / "sweep", found)
+    bound = 1.1 * (reference[0] - reference[1])
+
+    # Q must fall within the delay bound of the opening edge and still be low at the end
+    def passes(row):
+        _, cross, opened, _, ending = row
+        return cross > 0 and cross - opened <= bound and abs(ending) <= SETTLED
+    judged(found, reference, rows, passes)
+
+
+@pytest.mark.parametrize("netlist, kind, count, message", [
+    ("dlxtp_1_schematic.spice", "setup", 4, "does not converge within 4 simulations"),
+    ("dlxtp_1_stuck.spice", "setup", 20, "the reference run does not settle"),
+    ("dlxtp_1_stuck.spice", "hold", 20, "passes even at the least offset"),
+    ("dlxtp_1_no_solution.spice", "setup", 20, "a transient stops short of its end"),
+])
+def test_failed_search_stops_at_its_point(netlist, kind, count, message, tmp_path):
+    grid, search = table_search(0.3)
+    search = dataclasses.replace(search, count=count)
+    job = characterise.constraint_job(latch_cell(CASES / "characterise" / netlist), CORNER, grid, search, kind, "rise")
+    results = characterise.run(job, tmp_path, kit())
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.search_values(job, results)
+    print(error.value)
+    assert f"ecrow__dlxtp_1 at tt_025C_3v30, job {kind}_rise, point 0 (GATE slew 0.3 ns" in str(error.value)
+    assert message in str(error.value)
+
+
+def test_latch_leakage_holds_every_state(tmp_path):
+    grid, _ = table_search()
+    job = characterise.leakage_job(latch_cell(), CORNER, grid, 0.002)
+    found = characterise.latch_leakage(job, characterise.run(job, tmp_path, kit()), grid.settled_fraction)
+    print(found)
+    assert len(found) == 6 and all(0 < value < 1 for _, value in found)
+    assert len({round(value, 6) for _, value in found}) >= 4
+
+
+def test_latch_arcs_at_one_point(tmp_path):
+    grid = characterise.Grid([0.12], [0.0094], 0, 1.0, 60.0, 0.02, 0.1)
+    cell = latch_cell()
+    for job in (characterise.arc_job(cell, CORNER, grid, "Q", "D", "positive_unate", [{"GATE": 1}], 0.002),
+                characterise.enable_arc_job(cell, CORNER, grid, "Q", "positive_unate", 0.002)):
+        edges = characterise.edge_results(job, characterise.run(job, tmp_path, kit()))[0]
+        print(job.name, edges)
+        assert 0.1 < edges["rise"]["delay"] < 1.0 and 0.1 < edges["fall"]["delay"] < 1.0
+        assert edges["rise"]["slew"] > 0 and edges["fall"]["slew"] > 0
