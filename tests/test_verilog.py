@@ -1,6 +1,8 @@
 """Verilog writer tests."""
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -90,3 +92,93 @@ def test_garbled_liberty_fails(tmp_path, capsys):
 def test_unknown_cell_refused(tmp_path, capsys):
     assert verilog.main(["--lib", str(TYPICAL), "--out", str(tmp_path), "ecrow__nand9_1"]) == 1
     assert "ecrow__nand9_1" in capsys.readouterr().err
+
+
+# Latch
+
+LATCH_BEHAVIOUR = ROOT / "cells" / "ecrow__dlxtp_1" / "ecrow__dlxtp_1.behaviour.v"
+CONSTRAINT_INDEX = 'index_1 ("0.02, 0.3, 3.5") ; index_2 ("0.02, 0.3, 3.5") ;'
+
+
+def delays(rise, fall):
+    return (f'cell_rise (t) {{ index_1 ("0.1, 0.2") ; index_2 ("0.01, 0.02") ; values ("{rise}, 2", "3, 4") ; }} '
+            f'cell_fall (t) {{ index_1 ("0.1, 0.2") ; index_2 ("0.01, 0.02") ; values ("{fall}, 6", "7, 8") ; }}')
+
+
+def check(kind, rise, fall):
+    """A constraint group whose middle entries are rise and fall."""
+    tables = " ".join(f'{edge} (c) {{ {CONSTRAINT_INDEX} values ("0.1, 0.1, 0.1", "0.1, {value}, 0.1", '
+                      f'"0.1, 0.1, 0.1") ; }}' for edge, value in (("rise_constraint", rise), ("fall_constraint", fall)))
+    return f'timing () {{ related_pin : "GATE" ; timing_type : {kind} ; {tables} }} '
+
+
+def latch_group(setup=(0.42, 0.38), hold=(-0.31, -0.29), checks=None,
+                width='rise_constraint (w) { index_1 ("0.02, 0.3, 3.5") ; values ("0.32, 0.501, 5.83") ; }',
+                latch='latch ("IQ", "IQ_N") { enable : "GATE" ; data_in : "D" ; }'):
+    checks = checks if checks is not None else check("setup_falling", *setup) + check("hold_falling", *hold)
+    text = (f'library (x) {{ cell (ecrow__dlxtp_1) {{ {latch} pin (D) {{ {checks} }} '
+            f'pin (GATE) {{ timing () {{ related_pin : "GATE" ; timing_type : min_pulse_width ; {width} }} }} '
+            f'pin (Q) {{ timing () {{ related_pin : "D" ; {delays(1, 5)} }} '
+            f'timing () {{ related_pin : "GATE" ; timing_type : rising_edge ; {delays(11, 15)} }} }} }} }}')
+    return liberty.parse(text).one("cell")
+
+
+def test_latch_specify_block():
+    text = verilog.write("ecrow__dlxtp_1", LATCH_BEHAVIOUR, latch_group(), (0, 0), "// test", 1)
+    print(text)
+    assert "(D => Q) = (1, 5);" in text
+    assert "(posedge GATE => (Q +: D)) = (11, 15);" in text
+    assert "// GATE rising to Q: cell_rise and cell_fall at index_1 0 (0.1 ns), index_2 0 (0.01 pF)" in text
+    assert "$setuphold(negedge GATE, D, 0.42, -0.29);" in text
+    assert "index_1 1 (0.3 ns), index_2 1 (0.3 ns)" in text
+    assert "// GATE high: min_pulse_width rise_constraint at index_1 1 (0.3 ns)\n    $width(posedge GATE, 0.501);" in text
+
+
+@pytest.mark.parametrize("setup, hold, expected", [
+    ((0.42, 0.38), (-0.31, -0.29), "0.42, -0.29"),
+    ((0.38, 0.42), (-0.29, -0.31), "0.42, -0.29"),
+])
+def test_setuphold_takes_the_greater_edge_in_both_orders(setup, hold, expected):
+    text = verilog.write("ecrow__dlxtp_1", LATCH_BEHAVIOUR, latch_group(setup, hold), (0, 0), "// test", 1)
+    assert f"$setuphold(negedge GATE, D, {expected});" in text
+
+
+@pytest.mark.parametrize("changes, constraint, message", [
+    ({}, None, "no constraint entry is given"),
+    ({}, 3, "has no entry"),
+    ({"checks": check("setup_falling", 0.4, 0.3)}, 1, "no hold_falling"),
+    ({"checks": check("setup_sideways", 0.4, 0.3)}, 1, "has no Verilog check"),
+    ({"width": ""}, 1, "no rise_constraint or fall_constraint"),
+    ({"latch": ""}, 1, "needs one latch group"),
+])
+def test_bad_latch_liberty_refused(changes, constraint, message):
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.write("ecrow__dlxtp_1", LATCH_BEHAVIOUR, latch_group(**changes), (0, 0), "// test", constraint)
+
+
+def test_garbled_constraint_table_refused():
+    garbled = check("setup_falling", "0.4x", 0.3) + check("hold_falling", 0.1, 0.1)
+    with pytest.raises(liberty.LibertyError, match="cannot be read"):
+        verilog.write("ecrow__dlxtp_1", LATCH_BEHAVIOUR, latch_group(checks=garbled), (0, 0), "// test", 1)
+
+
+def test_constraint_index_of_the_rule_table():
+    from ecrow import rules
+    assert verilog.constraint_index(rules.load()) == 1
+    wide = SimpleNamespace(characterisation=SimpleNamespace(specify_constraint_index=3,
+                                                            constraint_slew_indices=[0, 3, 6]))
+    with pytest.raises(verilog.VerilogError, match="off the constraint tables"):
+        verilog.constraint_index(wide)
+    with pytest.raises(verilog.VerilogError, match="no specify_constraint_index"):
+        verilog.constraint_index(SimpleNamespace(characterisation=SimpleNamespace()))
+
+
+def test_icarus_reads_the_latch_view(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not on PATH", pytrace=False)
+    path = tmp_path / "ecrow__dlxtp_1.v"
+    path.write_text(verilog.write("ecrow__dlxtp_1", LATCH_BEHAVIOUR, latch_group(), (0, 0), "// test", 1))
+    run = subprocess.run(["iverilog", "-Wall", "-o", str(tmp_path / "latch.vvp"), str(path)], capture_output=True,
+                         text=True, timeout=60, stdin=subprocess.DEVNULL)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0 and not (run.stdout + run.stderr).strip()
