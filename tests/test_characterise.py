@@ -178,6 +178,18 @@ def test_missing_netlist_writes_no_library(tmp_path, capsys):
     assert not list(out.glob("*.lib"))
 
 
+def test_failed_write_leaves_no_library(tmp_path, monkeypatch, capsys):
+    real = Path.read_text
+    monkeypatch.setattr(Path, "read_text", lambda self, *a, **k: "garbled" if self.name.endswith(".partial")
+                        else real(self, *a, **k))
+    code = characterise.main(["--lef", str(ROOT / "lef"), "--out", str(tmp_path / "lib"), "--corner", "tt_025C_3v30",
+                              "ecrow__conb_1"])
+    error = capsys.readouterr().err.strip().splitlines()
+    print(error)
+    assert code == 1 and len(error) == 1 and "does not read back equal" in error[0]
+    assert not [path for path in (tmp_path / "lib").iterdir() if path.is_file()]
+
+
 def test_inverter_that_never_switches_fails_at_a_point(tmp_path, capsys):
     extracted = tmp_path / "extracted"
     extracted.mkdir()

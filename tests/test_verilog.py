@@ -182,3 +182,14 @@ def test_icarus_reads_the_latch_view(tmp_path):
                          text=True, timeout=60, stdin=subprocess.DEVNULL)
     print(run.stdout + run.stderr)
     assert run.returncode == 0 and not (run.stdout + run.stderr).strip()
+
+
+def test_failed_write_leaves_no_view(tmp_path, monkeypatch, capsys):
+    real = Path.read_text
+    monkeypatch.setattr(Path, "read_text", lambda self, *a, **k: "garbled" if self.name.endswith(".partial")
+                        else real(self, *a, **k))
+    assert verilog.main(["--lib", str(TYPICAL), "--out", str(tmp_path), "ecrow__inv_1"]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    print(error)
+    assert len(error) == 1 and "does not read back equal" in error[0]
+    assert not list(tmp_path.iterdir())

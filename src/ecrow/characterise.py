@@ -13,6 +13,7 @@ from pathlib import Path
 
 from ecrow import cells, function, liberty
 from ecrow import rules as table
+from ecrow.output import replace as replace_file
 
 MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 RESULT = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)")
@@ -1132,8 +1133,11 @@ def main(argv=None):
             latches = any("latch" in group for group in groups[corner.name])
             text = liberty.library(HEADER, corner, grid.slews, grid.loads, groups[corner.name],
                                    search.slews if latches else None)
-            target.write_text(text)
+            replace_file(target, text)
             print(f"characterise: wrote {target}", flush=True)
+    except OSError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
     except (CharacteriseError, liberty.LibertyError, function.FunctionError, table.RulesError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
