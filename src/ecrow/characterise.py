@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -22,6 +23,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdg
 TABLE_SIZE = 7
 SLEW_SPAN = 0.6
 CONSTRAINT_SIZE = 3
+JOB_ORDER = {"constraint": 0, "pulse": 0, "enable_arc": 1, "arc": 2}
 SEARCH_STOPS = {
     2: "the point passes even at the least offset, so no bracket is found",
     3: "the search does not converge within {count} simulations",
@@ -1073,12 +1075,21 @@ def characterise(names, corners, grid, extracted, lef, work, models, jobs_count,
     print(f"characterise: {len(queue)} jobs at {len(corners)} corners on {jobs_count} cores", flush=True)
 
     def one(job):
+        start = time.monotonic()
         results = run(job, work, models)
-        print(f"  {job.where()}: {len(job.points)} points", flush=True)
+        print(f"  {job.where()}: {len(job.points)} points in {time.monotonic() - start:.0f} s", flush=True)
         return results
 
+    # Start the searches and the longest arcs first, take the results in queue order, and drop the jobs not yet
+    # started once one fails
     with ThreadPoolExecutor(max_workers=jobs_count) as pool:
-        outcomes = list(pool.map(one, queue))
+        futures = {id(job): pool.submit(one, job) for job in sorted(queue, key=lambda job: JOB_ORDER.get(job.kind, 3))}
+        try:
+            outcomes = [futures[id(job)].result() for job in queue]
+        except BaseException:
+            for future in futures.values():
+                future.cancel()
+            raise
     groups = {}
     for corner in corners:
         groups[corner.name] = []
