@@ -36,7 +36,7 @@ Measurement
 
 Every input is driven by a straight ramp. Delays are taken at 50 % of the swing and slews between 20 % and 80 %, and the Liberty header states the same thresholds. A slew index value is the 20 % to 80 % time, so the ramp runs from rail to rail in the slew divided by 0.6. Input slews run from 0.02 ns to 3.5 ns. Loads scale with the cell's drive strength, from 0.5 fF to 160 fF for a drive of 1. The grid is in the ``[characterisation]`` section of the rule table.
 
-Delay and slew tables are 7 by 7. Constraint tables (setup, hold, recovery and removal) will be 3 by 3, on three of the delay tables' slews, with each point found by a bracketed search of at most 6 simulations, started from the result of the neighbouring point. The simulation step of each kind of run is fixed in the ``[simulation]`` section of the rule table (2 ps for delays), and no run is limited by time.
+Delay and slew tables are 7 by 7. Constraint tables (setup and hold) are 3 by 3 and pulse width tables have 3 entries, on three of the delay tables' slews, and each point is found by a bracketed search (see Latches below). The simulation step of each kind of run is fixed in the ``[simulation]`` section of the rule table (2 ps for delays and constraints), and no run is limited by time.
 
 .. list-table::
    :header-rows: 1
@@ -49,11 +49,11 @@ Delay and slew tables are 7 by 7. Constraint tables (setup, hold, recovery and r
    * - Input capacitance
      - Charge drawn from the input's source over a rising and a falling edge, divided by VDD, at the third slew (0.12 ns) with the least load on every output. ``capacitance`` is the mean of the two.
    * - Leakage
-     - VPWR current times VDD at the operating point of each input state, one value for each ``when``. ``cell_leakage_power`` is the mean over the states.
+     - VPWR current times VDD at the operating point of each input state, one value for each ``when``. A latch has a value for each stored state as well (see Latches). ``cell_leakage_power`` is the mean over the states.
    * - Internal energy
      - VPWR charge over the edge times VDD, less the leakage over the edge and, where the output rises, less the load's C V^2.
    * - Setup, hold and pulse width
-     - Bracketed search on the data edge against the closing clock edge, judged by the pass criteria below. These come with the latches.
+     - Bracketed search of the offset between the data edge and the closing edge of the enable, or of the width of the enable pulse, judged by the pass criteria below.
 
 Each edge lasts its ramp plus a settle time of 1 ns and 60 ps for each fF of load. The output must end within 2 % of VDD of its new rail, or the point fails. Leakage runs at a gmin of 1e-15 S, because the default of 1e-12 S adds a few pW across every junction, which would hide the devices' own leakage at tt.
 
@@ -73,17 +73,99 @@ Every output with an arc carries ``max_transition`` and ``max_capacitance``:
 
 The characteriser stops when an output slew passes ``max_transition`` at the least load.
 
+Latches
+-------
+
+``ecrow__dlxtp_1`` is a positive latch: Q follows D while GATE is high and holds its value when GATE falls. Its layout module names the latch in ``LATCH`` (state ``IQ``, enable ``GATE``, data input ``D``), and the function of Q is the state ``IQ``. The characteriser reads only the cell's ports, never its inner nodes, so any netlist of the same ports serves, including one with a second clock inverter. At each corner the cell gets these tables:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Table
+     - Liberty group
+     - Run
+   * - Q from D, 7 by 7
+     - ``timing`` on Q, ``combinational``, ``positive_unate``
+     - The arc job of the combinational cells, with GATE held high.
+   * - Q from GATE, 7 by 7
+     - ``timing`` on Q, ``rising_edge``, ``non_unate``
+     - One transient for each point. GATE closes on Q low, D rises and GATE opens, so Q rises. GATE then closes on Q high, D falls and GATE opens again, so Q falls. The setup edges use the least slew (0.02 ns) and each is followed by the settle time. The point fails unless Q starts each window within 2 % of VDD of the value opposite to D.
+   * - Setup, 3 by 3
+     - ``timing`` on D, ``setup_falling``, related_pin GATE
+     - One search job for D rising (``rise_constraint``) and one for D falling (``fall_constraint``).
+   * - Hold, 3 by 3
+     - ``timing`` on D, ``hold_falling``, related_pin GATE
+     - As for setup.
+   * - High pulse width, 3 entries
+     - ``timing`` on GATE, ``min_pulse_width``, ``rise_constraint``
+     - One search job. Each entry is the greater of the widths for Q rising and Q falling.
+   * - Leakage, 6 states
+     - ``leakage_power`` with ``when``
+     - Two rounds, described below.
+
+Index_1 of the constraint tables is the transition of GATE and index_2 that of D. Setup and hold may be negative. The searches take their settings from the ``[characterisation]`` section of the rule table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Meaning
+   * - ``constraint_slew_indices``
+     - 0, 3, 6
+     - Slews of the constraint tables: 0.02, 0.3 and 3.5 ns
+   * - ``constraint_load_index``
+     - 3
+     - Load on Q during the searches: 9.4 fF
+   * - ``search_count``
+     - 20
+     - Most transients for one point, its reference included
+   * - ``search_resolution``
+     - 0.001
+     - Width of the bracket, in ns, at which a search stops
+   * - ``watch``
+     - 3.0
+     - Time, in ns, from the end of the later edge to the end of each run
+   * - ``pushout``
+     - 0.1
+     - Share by which a delay may exceed its reference
+   * - ``specify_constraint_index``
+     - 1
+     - Entry of the constraint tables that the Verilog checks take
+
+The slews are the least, a middle and the greatest of the delay index, so that no constraint lookup extrapolates past the slews that the library's outputs can present, and the load is that of the specify delays, because Q is buffered from the storage node and the load moves the constraints little.
+
+Each search job is one ngspice process. Its ``.control`` block searches the points in turn with ``alterparam`` and ``reset`` and chooses each next offset with ``if`` and ``while`` on the measured vectors, so the models are loaded once. The points run in a snake order over the table, so that each point neighbours the one before it. For each point:
+
+1. The setup and pulse searches first run the reference: D moves, or GATE stays open, long enough for Q to settle before GATE closes (half the two ramps, the settle time and the load's share of it). Its delay sets the bound of the pass criteria.
+2. The search starts from the result of the point before it, or from 0 for the first setup or hold point.
+3. It steps away from the start, doubling a first step of 16 resolutions and a twentieth of the ramps, until one offset fails and one passes.
+4. It halves the bracket until it is no wider than the resolution. The table takes the passing end.
+
+Setup and hold offsets stay within the reference offset on either side. A pulse is no shorter than its own edges, so the pulse search starts at the ramp plus one resolution, and a width that passes there is the result. On the development netlist this is the case at 0.3 ns and 3.5 ns.
+
+A closed latch can hold either value, so an operating point alone could settle in either state. The leakage job therefore runs in two rounds, each one ngspice process. The first stores each state in a short transient, with GATE high and D at the value to store, then GATE and D at their levels, and writes every node voltage at its end to a raw file. The second solves all six states at once, each in its own copy of the cell with its own sources, from those voltages as nodesets and at a gmin of 1e-15 S. A state whose Q is not within 2 % of VDD of its stored value fails the job. The ``when`` of a closed state names Q, which equals the stored value: ``D&!GATE&!Q`` is D high and GATE low with 0 stored. The capacitance job holds GATE high for the first 0.1 ns (the lead) with every input low, so that the latch stores 0, and starts its windows 1.03 ns later than for other cells.
+
+The cell group holds ``latch ("IQ", "IQ_N") { enable : "GATE" ; data_in : "D" ; }``, and GATE carries ``clock : true``. The constraint tables use the templates ``constraint_3x3`` (related_pin_transition by constrained_pin_transition) and ``width_3`` (related_pin_transition), which are written only into a library that holds a latch. The high pulse width is given as the ``min_pulse_width`` timing group, with no ``min_pulse_width_high`` attribute, because signoff's arcs check simulates only the timing group and OpenSTA would build a second, scalar width check from the attribute.
+
 Jobs
 ----
 
-A job is one table of one cell at one corner: the leakage states, the input capacitances, or one arc, whose run gives the rise and fall delay, slew and energy tables together. Each job is one single-threaded ngspice process with its own run folder under ``build/lib/work``. Its ``.control`` block steps through the points with ``alterparam`` and ``reset``, so the models are loaded once for each job. The jobs of both corners are queued together over the cores (``--jobs``, by default the cores that the process may use), and the longest job sets the wall time.
+A job is one table of one cell at one corner: the leakage states, the input capacitances, one arc, whose run gives the rise and fall delay, slew and energy tables together, or one constraint table. Each job is one single-threaded ngspice process with its own run folder under ``build/lib/work``, except a latch's leakage, which takes two in turn. Its ``.control`` block steps through the points with ``alterparam`` and ``reset``, so the models are loaded once for each job. The jobs of both corners are queued together over the cores (``--jobs``, by default the cores that the process may use). The searches and the GATE arcs start first, because they are the longest, and the longest job sets the wall time. The progress line of each job gives its time.
 
-A job stops the characterisation, and no Liberty file is written, when ngspice does not converge, does not print a measurement, prints a value that is not a number or prints one twice, or when the output has not settled. The message names the cell, corner, job and point. A missing extracted netlist stops it before any job starts.
+The latch adds 7 jobs at each corner. With ``--jobs 4``, the whole library takes 3 min 52 s at both corners on the development netlist of the latch (854 s of processor time), and each of the latch's searches takes about 1 min.
+
+A job stops the characterisation, and no Liberty file is written, when ngspice does not converge, does not print a measurement, prints a value that is not a number or prints one twice, or when the output has not settled. A search also stops it when a point passes even at its least offset or fails even at its greatest (no bracket), when it has not converged after ``search_count`` transients, when a transient stops short of its end, or when the reference run does not settle. The message names the cell, corner, job and point, for example ``ecrow__dlxtp_1 at tt_025C_3v30, job setup_rise, point 0 (GATE slew 0.3 ns, D slew 0.3 ns, load 0.0094 pF): the search does not converge within 4 simulations``. A missing extracted netlist stops it before any job starts. Each Liberty file is written beside its target, read back and then renamed, so a failed write leaves no file.
 
 Verilog
 -------
 
-``ecrow.verilog`` writes ``verilog/NAME.v`` from the hand-written behaviour in ``cells/NAME/NAME.behaviour.v``. It adds a ``specify`` block with one delay for each arc, taken from the typical Liberty at the third slew (0.12 ns) and the fourth load (9.4 fF), and a comment above each delay names that table entry.
+``ecrow.verilog`` writes ``verilog/NAME.v`` from the hand-written behaviour in ``cells/NAME/NAME.behaviour.v``. It adds a ``specify`` block with one delay for each arc, taken from the typical Liberty at the third slew (0.12 ns) and the fourth load (9.4 fF), and a comment above each delay names that table entry. For the latch the block also holds:
+
+* ``(posedge GATE => (Q +: D))`` with the delays of the GATE arc, at the same entry.
+* ``$setuphold(negedge GATE, D, setup, hold)``, where each limit is the greater of the ``rise_constraint`` and ``fall_constraint`` entry at index 1 of both axes (0.3 ns).
+* ``$width(posedge GATE, width)`` from the ``min_pulse_width`` table at index 1 (0.3 ns).
 
 Checks against a second simulation
 ----------------------------------
@@ -120,10 +202,40 @@ The unit tests compare the typical Liberty of ``ecrow__inv_1`` with a separate n
 
 The tests hold the delays within 1 %, the energy within 3 % and the capacitance within 2 %, and check that the rise and fall delays differ, so a swapped edge fails.
 
+For the latch, the tests search one point of each kind on the development netlist (``tests/cases/characterise/dlxtp_1_schematic.spice``) at tt, with a load of 9.4 fF. Two separate decks (``dlxtp_1_constraint_sweep.sp`` and ``dlxtp_1_pulse_sweep.sp`` in the same folder) have their own sources and a longer window after GATE closes. Each runs the found value and the value 10 ps short of it, then steps the offset or width in 2 ps steps around it, and the test judges every run by the pass criteria below. The found value must keep the data, 10 ps short of it must lose it or pass the delay bound, and the least swept step from which every step passes must lie within 3 ps (one step and the resolution) of the found value. The figures are printed by ``pytest -s -k fine_sweep tests/test_characterise.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Found
+     - Sweep
+   * - Setup, D rising
+     - GATE and D slew 0.3 ns
+     - 0.4027 ns
+     - 0.404 ns
+   * - Hold, D rising
+     - GATE and D slew 0.3 ns
+     - -0.3187 ns
+     - -0.318 ns
+   * - High pulse width, Q falling
+     - GATE slew 0.02 ns
+     - 0.3176 ns
+     - 0.318 ns
+
+The searches themselves are tested on three more netlists in the same folder: the schematic with ``search_count`` set to 4, a latch whose Q never leaves VGND (no bracket, and a reference that does not settle), and a latch whose output has no solution once D passes half the swing (a transient that stops short).
+
 Pass criteria
 -------------
 
-These criteria apply to the latches, which are not characterised yet. Unless a cell is listed below, a constraint point passes when the output settles to its new value within 10 % of the reference clock-to-output delay.
+The latch ``ecrow__dlxtp_1`` is judged by the criteria below at the slews and load of each point. They read Q alone. Q keeps a value when it lies within 2 % of VDD (``settled_fraction``) of that value at the end of the run, 3 ns (``watch``) after the later of the two edges has ended.
+
+* Setup: D moves to the new value the offset before GATE falls, both measured at 50 %. The point passes when the last crossing of Q through 50 % toward the new value comes no more than the reference delay plus 10 % (``pushout``) after D's crossing, and Q keeps the new value. The reference is the D-to-Q delay of the first run of the point, in which D moves long before GATE closes.
+* Hold: D moves to the new value the offset after GATE falls, before it where the offset is negative. The point passes when Q never crosses 50 % toward the new value during the run and keeps the old value.
+* Pulse width: Q holds the opposite of D, and GATE rises and falls again after the width, both edges measured at 50 %. The point passes when the last crossing of Q through 50 % toward the new value comes no more than the reference delay plus 10 % after GATE's rising crossing, and Q keeps the new value. The reference is the GATE-to-Q delay of the first run, with a pulse long enough for Q to settle before GATE falls.
+
+A value that is captured and then lost at the closing edge fails all three, because Q is judged again well after GATE has closed. The clock gate is not characterised yet. Its criteria follow.
 
 The clock gate ``ecrow__dlclkp_1`` is characterised as ``clock_gating_integrated_cell : "latch_posedge"``, with setup_rising and hold_rising on GATE to CLK, the CLK to GCLK arcs, and min_pulse_width_high and min_pulse_width_low on CLK. Each of its points is judged on the GCLK pulse of the CLK high phase that follows:
 
@@ -131,8 +243,6 @@ The clock gate ``ecrow__dlclkp_1`` is characterised as ``clock_gating_integrated
 * Where the pulse must pass, the point passes only on a full-width pulse, which is high for the CLK high phase less the clock-to-output skew, the same measure that the glitch bench uses.
 
 The low pulse width on CLK is measured with GATE changed both ways during the preceding high phase, so the latch must take the new value within the low phase. A point passes when the next GCLK pulse is correctly blocked or is full width.
-
-The latch ``ecrow__dlxtp_1`` has setup_falling and hold_falling on D to GATE, a rising_edge arc from GATE to Q, a combinational D to Q arc and min_pulse_width_high on GATE. While GATE is high, Q follows D, so setup is judged by the D-to-Q delay, which must stay within 10 % of its reference (the D-to-Q delay with D changing long before GATE closes). For both setup and hold, Q must keep the intended value until well after GATE has closed, so a value that is captured and then lost at the closing edge fails.
 
 Clock-gate bench
 ----------------
