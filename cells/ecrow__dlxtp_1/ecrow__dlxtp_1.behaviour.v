@@ -3,12 +3,9 @@ module ecrow__dlxtp_1 (D, GATE, Q);
   input D;
   input GATE;
   output Q;
+  reg Q;
 
-  reg IQ;
-
-  always @*
+  always @(D or GATE)
     if (GATE)
-      IQ = D;
-
-  assign Q = IQ;
+      Q <= D;
 endmodule
