@@ -89,7 +89,7 @@ abstracts: cells
 # Hold each drawn cell's outline area to its area row
 # signoff's spec check measures the layout's bounding box, which takes in the wells past VPWR, so this check
 # stands in for its area rows (signoff/pending).
-AREA_CELLS := ecrow__inv_1 ecrow__conb_1
+AREA_CELLS := ecrow__inv_1 ecrow__conb_1 ecrow__dlxtp_1
 
 area: cells
 	$(TIMED) area $(PYTHON) -m ecrow.area --limits signoff/ecrow.limits.toml --gds $(BUILD)/gds $(AREA_CELLS)

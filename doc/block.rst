@@ -6,17 +6,18 @@ The example block ``ecrow_reg8`` proves that the row cells place, route and pass
 Design
 ------
 
-``python -m ecrow.block`` writes the block's structural Verilog, so every cell is used by design and no synthesis step can remove one. Each of the 8 bits runs from ``d`` to ``q`` through a master stage and a slave stage. Until the latch ``ecrow__dlxtp_1`` and the clock gate ``ecrow__dlclkp_1`` are drawn, each stage is a chain of 20 ``ecrow__inv_1``, so ``q`` equals ``d``. The chains make the rows long enough that every row needs taps inside it. One ``ecrow__conb_1`` ties the identification port. When the latch is drawn, each stage becomes one latch and the gated clock enters through the clock gate, as the specification's 8-bit clock-gated register has it.
+``python -m ecrow.block`` writes the block's structural Verilog, so every cell is used by design and no synthesis step can remove one. Each of the 8 bits is a master ``ecrow__dlxtp_1``, open while ``clk`` is low, and a slave ``ecrow__dlxtp_1``, open while ``clk`` is high, so ``q`` takes ``d`` at the rising edge of ``clk``. One ``ecrow__inv_1`` makes the masters' enable from ``clk``. One ``ecrow__conb_1`` ties the identification port. Until the clock gate ``ecrow__dlclkp_1`` is drawn, ``clk`` reaches the latches ungated. Then the gated clock from the clock gate takes its place, as the specification's 8-bit clock-gated register has it.
 
-=========  =========  =====  =================================
+=========  =========  =====  =================================================
 Port       Direction  Width  Function
-=========  =========  =====  =================================
+=========  =========  =====  =================================================
+clk        input      1      clock, ``q`` takes ``d`` on its rising edge
 d          input      8      data in
-q          output     8      data out, equal to ``d`` today
+q          output     8      data out
 id         output     2      identification, tied to ``2'b10``
-=========  =========  =====  =================================
+=========  =========  =====  =================================================
 
-The same command writes ``build/block/settings.tcl``, which carries the site, the tap pitch and the rail width from the rule table into the flow. The unit tests prove with Yosys that ``q`` equals ``d`` and that ``id`` holds its value.
+The same command writes ``build/block/settings.tcl``, which carries the site, the tap pitch and the rail width from the rule table into the flow. The unit tests prove with Yosys, over 16 steps of a global clock from a zero state (``clk2fflogic``, ``miter`` and ``sat -seq``), that the block built from the cells' behaviour views equals a reference register with ``q`` loaded from ``d`` on the rising edge of ``clk`` and ``id`` tied, and that a bit whose latches swap their enables or that skips its master fails the proof.
 
 Flow
 ----

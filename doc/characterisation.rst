@@ -116,8 +116,8 @@ Index_1 of the constraint tables is the transition of GATE and index_2 that of D
      - 0, 3, 6
      - Slews of the constraint tables: 0.02, 0.3 and 3.5 ns
    * - ``constraint_load_index``
-     - 3
-     - Load on Q during the searches: 9.4 fF
+     - 0
+     - Load on Q during the searches: 0.5 fF
    * - ``search_count``
      - 20
      - Most transients for one point, its reference included
@@ -134,7 +134,7 @@ Index_1 of the constraint tables is the transition of GATE and index_2 that of D
      - 1
      - Entry of the constraint tables that the Verilog checks take
 
-The slews are the least, a middle and the greatest of the delay index, so that no constraint lookup extrapolates past the slews that the library's outputs can present, and the load is that of the specify delays, because Q is buffered from the storage node and the load moves the constraints little.
+The slews are the least, a middle and the greatest of the delay index, so that no constraint lookup extrapolates past the slews that the library's outputs can present, and the load is the least of the index, because a light load lets a value that is half captured show on Q, where a heavy one would hide it. signoff's arcs check judges the constraints at the same load, and at 9.4 fF the hold of D falling at a fast GATE came out 18 ps too short for it.
 
 Each search job is one ngspice process. Its ``.control`` block searches the points in turn with ``alterparam`` and ``reset`` and chooses each next offset with ``if`` and ``while`` on the measured vectors, so the models are loaded once. The points run in a snake order over the table, so that each point neighbours the one before it. For each point:
 

@@ -44,12 +44,12 @@ First review
      - One ngspice process per cell and corner, with 7 by 7 constraint tables and a 12-step bisection, needs about 2,800 transients a corner for ``ecrow__dlxtp_1`` alone. That process runs 11 to 26 minutes and cannot be split, and Releases 2 and 3 come to 100 to 200 CPU-minutes, past the 60 minute CI limit on 2 cores.
      - serious
      - A job is one table of one cell at one corner, queued over all cores. Constraint tables are 3 by 3 with a bracketed search of at most 6 steps, seeded from the neighbouring point. The simulation step is fixed in the rule table, and the CI budget is measured on 8 and on 2 cores.
-     - The characteriser's job queue (``doc/characterisation.rst``), and the timed CI runs on 8 and on 2 cores (``taskset -c 0,1``) kept in ``doc/budget.rst``. Not built yet: the constraint search, which comes with the latches.
+     - The characteriser's job queue and the constraint search of ``ecrow__dlxtp_1`` (``doc/characterisation.rst``), and the timed CI runs on 8 and on 2 cores (``taskset -c 0,1``) kept in ``doc/budget.rst``.
    * - 7
      - With every gate on a 0.24 um grid, the contacted gate pitch of 0.78 um rounds up to 0.96 um. A conventional positive latch then needs 9.60 um against the 8.16 um (17 sites) of its area row, and ``ecrow__dlclkp_1`` needs 22 sites against 21.
      - serious
      - The gate grid is dropped and only pins are held to tracks. Stick diagrams of both latches at the widths of their area rows prove the template. They need one diffusion row in each band: ``ecrow__dlxtp_1`` uses 6.2 um and ``ecrow__dlclkp_1`` 8.35 um of the room inside the side clearances (7.86 um and 9.78 um). Two rows of W = 0.42 um no longer fit the n band, which starts at 0.625 um to keep hvntm clear of the tap cell's p-tap, and are not needed.
-     - The stick diagrams in ``doc/template.rst`` and their fit tests (``tests/test_sticks.py``). Not built yet: the spec rows ``dlxtp_1_area`` and ``dlclkp_1_area`` on drawn cells.
+     - The stick diagrams in ``doc/template.rst`` and their fit tests (``tests/test_sticks.py``), and ``make area`` on the drawn ``ecrow__dlxtp_1``, 17 sites with the two-inverter clock that the stick diagram now carries. Not built yet: the spec row ``dlclkp_1_area`` on a drawn cell.
    * - 8
      - A layout-source fault is planted in a copy of the project. If the build runs the package from the original tree, the copy rebuilds unpatched layout and the GATE and CLK swap passes LVS.
      - moderate
@@ -299,3 +299,45 @@ Before the device templates of Release 1 landed, one reviewer who had the requir
      - signoff's drc on ``ecrow_placement``, which places a pfet four pitches beside and five above an nfet.
 
 The cases that held were: FETs of different sizes and both gate sides outline to outline in one ring, with their gate bars facing; pfets of two, three and five fingers beside an n-tap in an n-type ring; nfets and pfets of W = 7 um and L = 2 um; three-finger FETs, whose drains join in met2; rings whose inner box is larger than its content; rings of both types at an inner box of two by three pitches; and via stacks of one to three rows and columns, tiled outline to outline and placed beside a FET.
+
+Review of the latch layout
+--------------------------
+
+The latch ``ecrow__dlxtp_1`` is drawn from its stick diagram, and the stick model gained jogged pads, pins with their own ends, nets joined in met1, poly bridges, widened contacted nodes, full-width necks where an end cap nears its pad, and contacts packed against the band's outer edge. Before the change landed, one reviewer who had the requirements of the template and the change in the working tree built cases in a copy. Each changed diagram was drawn with ``ecrow.strips`` and run through the kit's KLayout deck and Magic's full rules on one cell, and one case also through LVS. The reviewer also ran signoff's drc, abutment, lvs and lef on the unchanged copy, which passed, corner and edge arrays included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The output pin check took the contact window, while the contacts are packed against the band's outer edge. A Q bar ending at 2.45 um passed the model and DRC and failed LVS (MP7's drain cut off), and one ending at 2.50 um failed li.3 against its own strap.
+     - serious
+     - The check takes the packed contacts.
+     - ``test_short_output_must_reach_its_packed_contacts`` in ``tests/test_sticks.py`` (2.45 um and 2.50 um refused).
+   * - 2
+     - The model skipped shapes of one net, which the decks do not. A jog bar 0.205 um over an end cap of its own net passed the model and failed poly.2 in both decks.
+     - moderate
+     - Shapes of one net that do not touch keep the spacing unless a third shape of the net fills the gap.
+     - ``test_same_net_notch_is_refused`` (0.545 um passes, 0.55 um refused).
+   * - 3
+     - A pin given the full height by its own ends escaped the cut rule, and a short bar of 0.2 um passed the model with no access point. Only ``make access`` caught it.
+     - low
+     - Only a bar shorter than the full height escapes the cut rule, and every bar must span the access count of free met1 tracks. The model still does not prove a lane past a short bar's end, and the template page says so.
+     - ``test_pin_given_the_full_height_still_cuts`` and ``test_short_pin_keeps_the_access_count``.
+   * - 4
+     - GN's met1 wire was 0.23 um tall along its whole length, so a via to met2 on the neighbouring met1 tracks came within 0.125 um of it. The router would respect the OBS, so routes are lost, not rules broken.
+     - low
+     - The wire is 0.14 um between its contacts and 0.23 um only over them.
+     - ``make access`` and signoff's routed check on the block.
+   * - 5
+     - The model places each crossing on its track, while the cell draws it over its own contacts, up to 0.125 um off the track.
+     - low
+     - None. The template page states it, and the cell's own DRC and LVS hold the drawn crossings.
+     - signoff's drc and lvs on the cell and the arrays.
+
+The cases that held were: the p strip of the latch core at 0.84 um and 0.845 um and its n strip at 0.545 um and 0.55 um, where the model and both decks agree on the jog limit; band-filling strips beside jogs at 1.105 um, 1.11 um and 1.40 um, and a pfet jogged beside the band-filling output pfet, all refused by the model and flagged by the decks; a bridge across another net's pad, refused by the model (both decks are clean there, so only LVS would see the short); bridges and jog bars at exactly the poly spacing, clean; and the widened neck at n widths 0.900 to 0.910 um and p widths 1.195 to 1.205 um, where model and drawing agree. The reviewer found the widened neck conservative: a narrow neck is clean at a 0.045 um gap unless a bridge or an overhanging pad faces the end cap. The reviewer did not run pex, the block flow, characterisation or whole signoff on a changed diagram.

@@ -69,8 +69,8 @@ def test_committed_abstracts_pass(tmp_path, capsys):
     assert status == 0
     assert "access: 7 signal pins in 6 cells pass, least count 3 in the LEF and 3 in the GDS, at least 2 needed" in out
 
-    # Every full-height bar holds the nine free met1 tracks. The latch's short D and GATE bars hold three, because
-    # GN's met1 wire takes y = 1.665 beside both of them.
+    # Every full-height bar holds the nine free met1 tracks. The latch's short D and GATE bars hold three: GN's
+    # met1 wire takes y = 1.665 over D, and GN's contact at x = 1.08 is too close to GATE's landing there.
     short = {("ecrow__dlxtp_1", "D"): [1295, 2035, 2405], ("ecrow__dlxtp_1", "GATE"): [1295, 2035, 2405]}
     found = access.run(TLEF, tmp_path, lefs)
     for name, cell_counts in found.items():

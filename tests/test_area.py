@@ -16,7 +16,7 @@ CASES = Path(__file__).parent / "cases" / "area"
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    for name in ("ecrow__inv_1", "ecrow__conb_1"):
+    for name in ("ecrow__inv_1", "ecrow__conb_1", "ecrow__dlxtp_1"):
         gds.write(cells.layout(name), folder / f"{name}.gds", name)
         print(f"drew {name}")
     return folder
@@ -30,10 +30,12 @@ def limits_with(tmp_path, cell, bound, value):
 
 # The library's own cells against the locked rows
 def test_cells_hold_their_rows_on_the_outline(drawn, capsys):
-    assert area.main(["--limits", str(LIMITS), "--gds", str(drawn), "ecrow__inv_1", "ecrow__conb_1"]) == 0
+    assert area.main(["--limits", str(LIMITS), "--gds", str(drawn), "ecrow__inv_1", "ecrow__conb_1",
+                      "ecrow__dlxtp_1"]) == 0
     out = capsys.readouterr().out
     print(out)
     assert "ecrow__inv_1: outline 1.44 by 4.07 um, 5.8608 um2, inv_1_area at most 5.8608: pass" in out
+    assert "ecrow__dlxtp_1: outline 8.16 by 4.07 um, 33.2112 um2, dlxtp_1_area at most 33.2112: pass" in out
 
     # The wells past VPWR make the bounding box taller than the outline
     top, = gdstk.read_gds(str(drawn / "ecrow__inv_1.gds")).top_level()

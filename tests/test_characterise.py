@@ -323,7 +323,7 @@ def table_search(*slews):
 def test_search_of_the_rule_table_is_read():
     grid, search = table_search()
     print(search)
-    assert search.slews == [0.02, 0.3, 3.5] and search.load == 0.0094
+    assert search.slews == [0.02, 0.3, 3.5] and search.load == 0.0005
     assert 0 < search.resolution <= 0.002 and search.count >= 4
 
 
@@ -442,7 +442,7 @@ def test_stopped_search_names_the_point(status, reason):
         characterise.search_values(job, search_output(job, status))
     print(error.value)
     assert str(error.value).startswith("ecrow__dlxtp_1 at tt_025C_3v30, job setup_rise, point 0 "
-                                       "(GATE slew 0.02 ns, D slew 0.02 ns, load 0.0094 pF): ")
+                                       "(GATE slew 0.02 ns, D slew 0.02 ns, load 0.0005 pF): ")
     assert reason in str(error.value)
 
 

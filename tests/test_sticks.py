@@ -391,10 +391,44 @@ def test_short_pin_keeps_li1_spacing_to_a_rail_strap():
 def test_short_pins_must_reach_their_pad_or_contact():
     entry = copy.deepcopy(sticks.DLXTP_1)
     entry["pins"]["D"]["top"] = 1.8
-    assert problems_of(entry) == ["input D on track 5 stops short of its pad"]
+    assert "input D on track 5 stops short of its pad" in problems_of(entry)
     entry = copy.deepcopy(sticks.DLXTP_1)
     entry["pins"]["Q"].update(bottom=1.8, top=3.6)
     assert problems_of(entry) == ["output Q on track 16 passes over no Q contact in the n band"]
+
+
+# The p contacts of Q are packed against VPWR, so the strap starts 0.22 um above the bottom of the contact window
+@pytest.mark.parametrize("top, message", [
+    (2.45, "output Q on track 16 passes over no Q contact in the p band"),
+    (2.50, "li1 of p contact Q is 0.125 um from pin Q of the same net, a notch narrower than 0.17 um"),
+])
+def test_short_output_must_reach_its_packed_contacts(top, message):
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["pins"]["Q"].update(bottom=0.47, top=top)
+    assert message in problems_of(entry)
+
+
+def test_short_pin_keeps_the_access_count():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["pins"]["D"].update(bottom=1.9, top=2.1)
+    assert "pin D spans 0 met1 tracks, fewer than the access count 2" in problems_of(entry)
+
+
+def test_pin_given_the_full_height_still_cuts():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    entry["pins"]["D"].update(bottom=0.47, top=3.6)
+    assert "pin D cuts the li1 of GP in two" in problems_of(entry)
+
+
+# The decks ignore nets, so two shapes of one net closer than the spacing leave a notch unless a third fills the gap
+def test_same_net_notch_is_refused():
+    entry = copy.deepcopy(sticks.DLXTP_1)
+    for strip in entry["strips"]:
+        strip["sticks"] = strip["sticks"].replace("MN5:MB", "MN5:GN").replace("MP5:MB", "MP5:GN")
+    entry["strips"][2]["w"] = 0.545
+    assert not any("notch" in p for p in problems_of(entry))
+    entry["strips"][2]["w"] = 0.55
+    assert "poly of MN5 is 0.205 um from MN4 jog of the same net, a notch narrower than 0.21 um" in problems_of(entry)
 
 
 @pytest.mark.parametrize("extent, message", [

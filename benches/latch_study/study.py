@@ -153,6 +153,11 @@ echo result {name} $&high $&reference
 """
 
 
+def run_folder(base, index, netlist):
+    """The run folder of one netlist, numbered so that netlists of the same name never share one."""
+    return base / f"{index}_{netlist.name}"
+
+
 def prepare(folder, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -239,12 +244,16 @@ def main():
     if "PDK_ROOT" not in os.environ:
         sys.exit("study: PDK_ROOT is not set")
 
+    for netlist in arguments.netlists:
+        if not netlist.is_file():
+            sys.exit(f"study: no netlist at {netlist}")
+
     # Start every run, four at a time
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        for netlist in arguments.netlists:
+        for index, netlist in enumerate(arguments.netlists):
             netlist = netlist.resolve()
-            folder = arguments.folder.resolve() / netlist.stem
+            folder = run_folder(arguments.folder.resolve(), index, netlist)
             prepare(folder, netlist)
             jobs[pool.submit(delays, folder / "delay", netlist)] = netlist
             for name in arguments.tests:
@@ -260,7 +269,9 @@ def main():
     # Print one table per netlist
     for netlist, found in results.items():
         report(netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist, found)
-    failed = any(value is None for found in results.values() for value in found.values())
+    # Fail on a run that printed nothing and on a search whose bracket never closed
+    failed = any(value is None or (name != "delay" and value[0] != "at")
+                 for found in results.values() for name, value in found.items())
     sys.exit(1 if failed else 0)
 
 

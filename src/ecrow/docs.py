@@ -184,6 +184,41 @@ INVERTER_SWEEP = [
 ]
 
 
+# Latch timing at the targets' point, from python3 benches/latch_study/study.py NETLIST (tt, 3.3 V, 25 C, 0.12 ns
+# ramps, 10 fF on Q), each run on the commit named in LATCH_RUN
+LATCH_RUN = ""
+LATCH_TARGET = (0.477, 0.534, 0.348, 0.422, 0.100, 0.262, -0.055, -0.157, 0.365, 2.54, 2.44)
+LATCH_STUDY = []
+
+
+def latch_section():
+    lines = heading("Latch topology", "-")
+    lines += [
+        "The latch was chosen by simulation before it was drawn. The table compares the stick diagram's first "
+        "circuit (A, in which GATE drives the input and feedback stages directly), a circuit with a second clock "
+        "inverter (B, in which GATE drives only the first inverter), B resized on the schematic, the drawn cell's "
+        "schematic and the drawn cell as signoff extracts it. The targets are the published tt, 3.3 V figures of "
+        "SkyWater's thick-oxide latch of the same 17 sites. Setup, hold and pulse width follow the pass criteria "
+        "of the characterisation page, found by bisection to 1 ps. Capacitances are charge over swing, with GATE "
+        "high for D.",
+        "",
+        f"The figures were printed by ``python3 benches/latch_study/study.py NETLIST`` on commit ``{LATCH_RUN}``, "
+        "at tt, 3.3 V and 25 C, with 0.12 ns ramps (0.072 ns from 20 % to 80 %) and 10 fF on Q. Times are in ns "
+        "and capacitances in fF.",
+        "",
+    ]
+    header = ["Circuit", "GATE to Q rise/fall", "D to Q rise/fall", "Setup rise/fall", "Hold rise/fall",
+              "Pulse", "D cap", "GATE cap"]
+
+    def row(label, figures):
+        gq_r, gq_f, dq_r, dq_f, su_r, su_f, ho_r, ho_f, pulse, d_cap, gate_cap = figures
+        return (label, f"{gq_r:.3f} / {gq_f:.3f}", f"{dq_r:.3f} / {dq_f:.3f}", f"{su_r:.3f} / {su_f:.3f}",
+                f"{ho_r:.3f} / {ho_f:.3f}", f"{pulse:.3f}", f"{d_cap:.2f}", f"{gate_cap:.2f}")
+
+    lines += grid(header, [row("Target", LATCH_TARGET)] + [row(label, figures) for label, figures in LATCH_STUDY])
+    return lines
+
+
 def band_filling_section(rules):
     site, wells, bands, draw = rules.site, rules.wells, rules.bands, rules.draw
     cap_top = round(bands.pdiff_fill_top + draw.poly_endcap, 3)
@@ -413,7 +448,8 @@ def template_page(rules=None):
         "jogged pad joins one gate that reaches it sideways, as described below.",
         "* The end caps, pads, necks, jogs and bridges of different nets keep the poly spacing, measured along the "
         "axis that separates them most. Pad contacts keep their spacing to n and p diffusion, and jogs keep the "
-        "poly spacing to diffusion.",
+        "poly-to-diffusion spacing. Shapes of one net that do not touch keep the same spacing unless another "
+        "shape of the net fills the gap, because the decks see such a gap as a notch.",
         "* Where an end cap comes within the poly spacing of its own pad, the neck takes the full gate width, so "
         "that no notch is left between cap and pad.",
         f"* The outer end cap of every gate, below an n strip or above a p strip, keeps "
@@ -428,14 +464,17 @@ def template_page(rules=None):
         "spacing.",
         "* An input pin lies on a pad of its own net, and an output pin passes over a contact of its net in "
         "every band that has one. A pin bar runs over the full pin height unless the diagram gives it a bottom "
-        "and a top, and a shorter bar must still reach its pad or contact.",
+        "and a top. A shorter bar must still reach its pad or its packed contacts and span the access count of "
+        "free met1 tracks, each with room for the landing of an mcon.",
         "* Every internal net that is contacted in both bands crosses the channel in li1 on a named track, and "
         "no full-height pin bar separates the contacts, pads and crossing of another net. Internal nets are "
         "wired in li1, except the nets that the diagram lists under met1, which the cell joins with short met1 "
         "wires that its LEF shows as OBS.",
         "",
         "The paths of the internal nets inside the bands are not drawn, so the check does not prove that the "
-        "li1 between a net's contacts, pads and crossing can be routed. The npc layer must be drawn as one stripe "
+        "li1 between a net's contacts, pads and crossing can be routed, nor that a short pin bar leaves a lane "
+        "past its end. The check also places each crossing on its named track, while a cell may draw it over its "
+        "own contacts, a little off the track. The cell's own DRC and LVS hold those paths. The npc layer must be drawn as one stripe "
         "along the gate contact row, because the pads on neighbouring tracks are closer than the npc spacing.",
         "",
         "A split column is a place where an n gate and the p gate above it carry different nets, as the clock "
@@ -463,6 +502,7 @@ def template_page(rules=None):
     ]
     for result in results:
         lines += diagram_section(result, rules)
+    lines += latch_section()
     while lines and lines[-1] == "":
         lines.pop()
     return "\n".join(lines) + "\n"

@@ -318,6 +318,28 @@ def clashes(objects, limit):
             yield name_a, name_b, spacing(box_a, box_b)
 
 
+def gap_box(a, b):
+    """The box between two boxes that do not touch."""
+    return (min(a[2], b[2]) if a[2] < b[0] or b[2] < a[0] else max(a[0], b[0]),
+            min(a[3], b[3]) if a[3] < b[1] or b[3] < a[1] else max(a[1], b[1]),
+            max(a[0], b[0]) if a[2] < b[0] or b[2] < a[0] else min(a[2], b[2]),
+            max(a[1], b[1]) if a[3] < b[1] or b[3] < a[1] else min(a[3], b[3]))
+
+
+def notches(objects, limit):
+    """Pairs of (net, name, box) of one net that do not touch, are closer than limit, and leave the gap between
+    them open, so that the decks, which ignore nets, see a notch."""
+    for (net_a, name_a, box_a), (net_b, name_b, box_b) in itertools.combinations(objects, 2):
+        gap = spacing(box_a, box_b)
+        if net_a != net_b or not 0 < gap < limit:
+            continue
+        between = gap_box(box_a, box_b)
+        covered = any(net == net_a and box[0] <= between[0] and box[1] <= between[1] and box[2] >= between[2]
+                      and box[3] >= between[3] for net, _, box in objects)
+        if not covered:
+            yield name_a, name_b, gap
+
+
 # Strip widths
 
 def element_widths(rules, length):
@@ -383,6 +405,12 @@ def contact_window(rules, item, net):
     if item.strip.band == "p" and net != RAILS["p"]:
         y1 = min(y1, nm(bands.contact_p_top))
     return y0, y1
+
+
+def strap_span(rules, item, net):
+    """(y0, y1) of the contacts of a net in a placed strip, in nm."""
+    rows = contact_rows(rules, item, net) or [contact_window(rules, item, net)[0]]
+    return rows[0], rows[-1] + nm(rules.draw.licon)
 
 
 def contact_rows(rules, item, net, limit=None):
@@ -663,6 +691,9 @@ def measure(diagram, rules=None):
         poly.append((bridge.net, f"bridge {bridge.tracks[0]}-{bridge.tracks[1]}", box))
     for name_a, name_b, gap in clashes(poly, nm(draw.poly_space)):
         problems.append(f"poly of {name_a} is {um(gap):.3f} um from {name_b}, less than {draw.poly_space} um")
+    for name_a, name_b, gap in notches(poly, nm(draw.poly_space)):
+        problems.append(f"poly of {name_a} is {um(gap):.3f} um from {name_b} of the same net, a notch narrower "
+                        f"than {draw.poly_space} um")
 
     # Keep the gate contacts off the diffusion
     for net, pad, box, cut in pad_boxes:
@@ -724,6 +755,9 @@ def measure(diagram, rules=None):
                     (x - half_bar, nm(bands.ndiff_top), x + half_bar, nm(bands.pdiff_bottom))))
     for name_a, name_b, gap in clashes(li1, nm(draw.li1_space)):
         problems.append(f"li1 of {name_a} is {um(gap):.3f} um from {name_b}, less than {draw.li1_space} um")
+    for name_a, name_b, gap in notches(li1, nm(draw.li1_space)):
+        problems.append(f"li1 of {name_a} is {um(gap):.3f} um from {name_b} of the same net, a notch narrower "
+                        f"than {draw.li1_space} um")
 
     # Join every pin to its own net
     used = {}
@@ -744,9 +778,17 @@ def measure(diagram, rules=None):
             problems.append(f"output {pin} is no drain")
         for band in bands_with:
             if not any(net == pin and overlap(centre - licon // 2, centre + licon // 2, bars[pin][0], bars[pin][2]) > 0
-                       and overlap(*contact_window(rules, item, net), bars[pin][1], bars[pin][3]) > 0
+                       and overlap(*strap_span(rules, item, net), bars[pin][1], bars[pin][3]) > 0
                        for net, centre, item in contacts[band]):
                 problems.append(f"output {pin} on track {track} passes over no {pin} contact in the {band} band")
+
+    # Give every pin bar the access count, a landing of the mcon on each free met1 track that it spans
+    for pin, box in bars.items():
+        reach = licon // 2
+        spans = [y for y in table.free_met1_tracks(rules) if box[1] <= nm(y) - reach and nm(y) + reach <= box[3]]
+        if len(spans) < rules.pins.access_min:
+            problems.append(f"pin {pin} spans {len(spans)} met1 tracks, fewer than the access count "
+                            f"{rules.pins.access_min}")
 
     # Cross the channel once for every other net contacted in both bands
     for net in sorted(contact_nets["n"] & contact_nets["p"]):
@@ -758,7 +800,8 @@ def measure(diagram, rules=None):
         if net in RAILS.values() or net not in contact_nets["n"] or net not in contact_nets["p"]:
             problems.append(f"crossing {net} joins no contacts in both bands")
 
-    # Keep every internal net on one side of each pin bar, so that li1 alone can wire it
+    # Keep every internal net on one side of each full-height pin bar, so that li1 alone can wire it
+    full = (0, nm(rules.pins.bottom), 0, nm(rules.pins.top))
     places = {}
     for band in BANDS:
         for net, centre, _ in contacts[band]:
@@ -770,7 +813,7 @@ def measure(diagram, rules=None):
     for net, xs in sorted(places.items()):
         if net in RAILS.values() or net in diagram.met1:
             continue
-        cutting = [pin for pin, box in bars.items() if pin != net and pin not in diagram.extents
+        cutting = [pin for pin, box in bars.items() if pin != net and box[1] <= full[1] and box[3] >= full[3]
                    and min(xs) < (box[0] + box[2]) // 2 < max(xs)]
         if cutting:
             problems.append(f"pin {', '.join(cutting)} cuts the li1 of {net} in two")

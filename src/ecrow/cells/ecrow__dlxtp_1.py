@@ -56,12 +56,15 @@ def layout():
     shapes.add("li1", x(11) - half, pad_high, x(11) + half, nm(MB_LANE[1]))
 
     # Join GN's crossing and pads over met1, each pad dropped to the met1 track by a short li1 stub
+    # The wire is the least met1 width between its contacts, so that a via on the next met1 track keeps its spacing.
     y = nm(MET1_Y)
+    width = nm(rules.tracks.met1.width)
     centres = [(gn[0] + gn[1]) // 2] + [x(track) for track in (4, 6, 10)]
     for track in (4, 6, 10):
         shapes.add("li1", x(track) - half, y - mcon // 2, x(track) + half, pad_low)
     for centre in centres:
         shapes.add("mcon", centre - mcon // 2, y - mcon // 2, centre + mcon // 2, y + mcon // 2)
-    shapes.add("met1", centres[0] - mcon // 2 - end, y - mcon // 2 - side, centres[-1] + mcon // 2 + end,
-               y + mcon // 2 + side)
+        shapes.add("met1", centre - mcon // 2 - end, y - mcon // 2 - side, centre + mcon // 2 + end,
+                   y + mcon // 2 + side)
+    shapes.add("met1", centres[0], y - width // 2, centres[-1], y + width // 2)
     return row.design(NAME, shapes)

@@ -21,7 +21,7 @@ VGND VGND 0 0
 VGATE GATE 0 PWL(0 3.3 2.75n 3.3 3.25n 0)
 VD D 0 PWL(0 0 {3n-sign*offset-0.25n} 0 {3n-sign*offset+0.25n} 3.3)
 XDUT D GATE Q VGND VPWR ecrow__dlxtp_1
-CLOAD Q 0 9.4f
+CLOAD Q 0 0.5f
 
 .control
 * Measure the reference with D 2.5 ns ahead of the closing edge

@@ -22,7 +22,7 @@ VGATE GATE 0 PWL(0 0 0.5n 0 {0.5n+ramp} 3.3 2.5n 3.3 {2.5n+ramp} 0 {4n-ramp/2} 0
 + {4n+width-ramp/2} 3.3 {4n+width+ramp/2} 0)
 VD D 0 PWL(0 3.3 3n 3.3 3.2n 0)
 XDUT D GATE Q VGND VPWR ecrow__dlxtp_1
-CLOAD Q 0 9.4f
+CLOAD Q 0 0.5f
 
 .control
 * Measure the reference with a 2.5 ns pulse

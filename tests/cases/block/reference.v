@@ -1,0 +1,12 @@
+// ecrow_reg8 reference: the register that the block's latches must make
+module reference (clk, d, q, id);
+  input clk;
+  input [7:0] d;
+  output reg [7:0] q;
+  output [1:0] id;
+
+  assign id = 2'b10;
+
+  always @(posedge clk)
+    q <= d;
+endmodule
