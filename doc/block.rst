@@ -43,23 +43,18 @@ The margin keeps the tap cell's psdm (0.38 um below its outline), the nwell and 
 Results
 -------
 
-The figures come from ``make block`` and signoff's routed check in the run of ``.ci/run`` on a clean clone of commit ``dd41200``. The DEF of that run and of a run in the working tree are equal, and the access points below were counted from it.
+The figures come from ``make all`` and ``signoff run signoff/ecrow.toml`` in the working tree of commit ``738bdff``.
 
 ======================  ===============================================================================
 Figure                  Value
 ======================  ===============================================================================
-Die                     64.195 by 64.195 um
-Core                    55.68 by 52.91 um, 13 rows of 116 sites, upright rows at the bottom and top edges
-Instances               320 ``ecrow__inv_1``, 1 ``ecrow__conb_1``, 50 ``ecrow__tap_1``, 204 ``ecrow__fill_2``, 35 ``ecrow__fill_1``
-Taps                    26 at the row ends and 24 inside the rows, at most 27.84 um apart in a row
-Utilisation             64 % of the core in logic cells, 71 % with the taps, 100 % after fill
+Die                     38.335 by 38.335 um
+Core                    29.76 by 28.49 um, 7 rows of 62 sites, upright rows at the bottom and top edges
+Instances               16 ``ecrow__dlxtp_1``, 1 ``ecrow__inv_1``, 1 ``ecrow__conb_1``, 23 ``ecrow__tap_1``, 51 ``ecrow__fill_2``, 6 ``ecrow__fill_1``
+Taps                    14 at the row ends and 9 inside the rows
+Utilisation             64.5 % of the core in logic cells, 75 % with the taps, 100 % after fill
 Router                  no violation
-signoff routed          every cell as now drawn, LVS 642 devices match, no violation in KLayout's deck or Magic's full rules
+signoff routed          every cell as now drawn, LVS 260 devices match, no violation in KLayout's deck or Magic's full rules
 ======================  ===============================================================================
 
-The pin bars of ``ecrow__inv_1`` (Y) and ``ecrow__conb_1`` (HI and LO) meet li1 OBS along one side, where the rest of the pin's net continues. The router used access points beside that OBS (Y at y = 1.295, 1.665, 2.775 and 3.145 um, 73 times in all), and neither the router nor the two decks reported a fault there. Every one of the 9 access points of A and of Y was used somewhere in the block.
-
-Limits
-------
-
-The routed check does not judge the block's timing, antennas or metal density. The technology LEF has no antenna rules yet, so the flow neither checks nor repairs antennas. Magic's latch-up rules (LU.2 and LU.3, 15 um) in the routed check judge the tap spacing that the flow gives. The flow gives tapcell half the tap pitch, because tapcell places a tap every two distances in a row and shifts alternate rows by one distance (the top and bottom rows get a tap every distance).
+The latches' short D and GATE bars have three access points each and Q has nine. The router reached every pin of the block, and neither the router nor the two decks reported a fault. The access points that the router used were not counted for this block.

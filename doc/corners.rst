@@ -25,7 +25,7 @@ Array
 
 Tiles of one rail are laid side by side in a band of two rows, 24 tiles a band. Rows alternate upright and flipped from the bottom, VPWR and VGND bands alternate, and a row of fill and taps lies between two bands. Every row is filled end to end and holds tap cells no more than 49 sites (23.52 um) apart, within the 28 um tap pitch of the template. The rail labels in the top cell name every rail VGND or VPWR, and the configuration marks both nets as joined, because the rails of different rows are joined only at the level above.
 
-With the five cells of Release 2 drawn so far (run of commit 13c4e25) the array holds 744 tiles in 95 rows, 155 um by 387 um.
+With the six cells drawn so far, the latch included (``make all`` in the working tree of commit 738bdff), the array holds 1088 tiles in 137 rows, 335.04 um by 557.59 um.
 
 Edge array
 ----------

@@ -186,9 +186,15 @@ INVERTER_SWEEP = [
 
 # Latch timing at the targets' point, from python3 benches/latch_study/study.py NETLIST (tt, 3.3 V, 25 C, 0.12 ns
 # ramps, 10 fF on Q), each run on the commit named in LATCH_RUN
-LATCH_RUN = ""
+LATCH_RUN = "738bdff"
 LATCH_TARGET = (0.477, 0.534, 0.348, 0.422, 0.100, 0.262, -0.055, -0.157, 0.365, 2.54, 2.44)
-LATCH_STUDY = []
+LATCH_STUDY = [
+    ("A, as in the first stick diagram", (0.370, 0.530, 0.399, 0.540, 0.286, 0.321, -0.229, -0.309, 0.316, 1.71, 2.98)),
+    ("B, A with a second clock inverter", (0.508, 0.542, 0.403, 0.540, 0.088, 0.338, -0.073, -0.285, 0.337, 1.71, 1.80)),
+    ("B resized", (0.449, 0.421, 0.342, 0.408, 0.081, 0.255, -0.062, -0.227, 0.264, 2.26, 2.38)),
+    ("ecrow__dlxtp_1, schematic", (0.431, 0.415, 0.314, 0.393, 0.089, 0.252, -0.064, -0.229, 0.272, 2.21, 2.11)),
+    ("ecrow__dlxtp_1, extracted", (0.613, 0.562, 0.385, 0.484, 0.070, 0.307, -0.044, -0.298, 0.384, 3.03, 3.03)),
+]
 
 
 def latch_section():
@@ -216,6 +222,23 @@ def latch_section():
                 f"{ho_r:.3f} / {ho_f:.3f}", f"{pulse:.3f}", f"{d_cap:.2f}", f"{gate_cap:.2f}")
 
     lines += grid(header, [row("Target", LATCH_TARGET)] + [row(label, figures) for label, figures in LATCH_STUDY])
+    lines += [
+        "The netlists are ``benches/latch_study/candidate_a.cdl``, ``candidate_b.cdl`` and "
+        "``candidate_b_sized.cdl``, the cell's schematic ``cells/ecrow__dlxtp_1/ecrow__dlxtp_1.cdl`` and "
+        "``build/extracted/ecrow__dlxtp_1.spice``. The pulse width is the greater of Q rising and Q falling.",
+        "",
+        "A is fast from GATE to Q, but it misses D to Q, needs a setup of 0.286 ns for D rising and loads GATE "
+        "with 2.98 fF, because GATE drives both clocked stages. B closes both stages one inverter delay later, "
+        "which brings setup for D rising to 0.088 ns and GATE to 1.80 fF, so the cell is B. The drawn sizes follow "
+        "from the strips: the clock inverter from GATE to GN has a strip of its own (0.42 um n, 0.84 um p), the "
+        "second clock inverter, both clocked stages and the MB inverter share one strip (0.53 um n and 0.84 um p, "
+        "the widest that the jogs allow), and the output inverter fills both bands (1.07 um and 1.47 um).",
+        "",
+        "The schematic of the drawn cell meets every target. Extracted, it misses nine of the eleven, because "
+        "the wiring adds 1 to 2.7 fF to each inner node (GN carries the most). The misses are listed in "
+        "``signoff/pending`` with their measured values.",
+        "",
+    ]
     return lines
 
 
