@@ -134,7 +134,7 @@ Index_1 of the constraint tables is the transition of GATE and index_2 that of D
      - 1
      - Entry of the constraint tables that the Verilog checks take
 
-The slews are the least, a middle and the greatest of the delay index, so that no constraint lookup extrapolates past the slews that the library's outputs can present, and the load is the least of the index, because a light load lets a value that is half captured show on Q, where a heavy one would hide it. signoff's arcs check judges the constraints at the same load, and at 9.4 fF the hold of D falling at a fast GATE came out 18 ps too short for it.
+The slews are the least, a middle and the greatest of the delay index, so that no constraint lookup extrapolates past the slews that the library's outputs can present, and the load is the least of the index, because a light load lets a value that is half captured show on Q, where a heavy one would hide it. With the searches at 9.4 fF, signoff's arcs check found the hold of D falling at a fast GATE 18 ps too short, because Q moved 89 % of its swing at the light load of that check (signoff run on the build of commit ``e7020e0``). At 0.5 fF the check passes.
 
 Each search job is one ngspice process. Its ``.control`` block searches the points in turn with ``alterparam`` and ``reset`` and chooses each next offset with ``if`` and ``while`` on the measured vectors, so the models are loaded once. The points run in a snake order over the table, so that each point neighbours the one before it. For each point:
 
@@ -202,7 +202,7 @@ The unit tests compare the typical Liberty of ``ecrow__inv_1`` with a separate n
 
 The tests hold the delays within 1 %, the energy within 3 % and the capacitance within 2 %, and check that the rise and fall delays differ, so a swapped edge fails.
 
-For the latch, the tests search one point of each kind on the development netlist (``tests/cases/characterise/dlxtp_1_schematic.spice``) at tt, with a load of 9.4 fF. Two separate decks (``dlxtp_1_constraint_sweep.sp`` and ``dlxtp_1_pulse_sweep.sp`` in the same folder) have their own sources and a longer window after GATE closes. Each runs the found value and the value 10 ps short of it, then steps the offset or width in 2 ps steps around it, and the test judges every run by the pass criteria below. The found value must keep the data, 10 ps short of it must lose it or pass the delay bound, and the least swept step from which every step passes must lie within 3 ps (one step and the resolution) of the found value. The figures are printed by ``pytest -s -k fine_sweep tests/test_characterise.py``.
+For the latch, the tests search one point of each kind on the development netlist (``tests/cases/characterise/dlxtp_1_schematic.spice``) at tt, with a load of 0.5 fF. Two separate decks (``dlxtp_1_constraint_sweep.sp`` and ``dlxtp_1_pulse_sweep.sp`` in the same folder) have their own sources and a longer window after GATE closes. Each runs the found value and the value 10 ps short of it, then steps the offset or width in 2 ps steps around it, and the test judges every run by the pass criteria below. The found value must keep the data, 10 ps short of it must lose it or pass the delay bound, and the least swept step from which every step passes must lie within 3 ps (one step and the resolution) of the found value. The figures below were printed by ``pytest -s -k fine_sweep tests/test_characterise.py`` in the working tree of commit ``3eea2e5``.
 
 .. list-table::
    :header-rows: 1
@@ -213,15 +213,15 @@ For the latch, the tests search one point of each kind on the development netlis
      - Sweep
    * - Setup, D rising
      - GATE and D slew 0.3 ns
-     - 0.4027 ns
-     - 0.404 ns
+     - 0.3702 ns
+     - 0.372 ns
    * - Hold, D rising
      - GATE and D slew 0.3 ns
-     - -0.3187 ns
-     - -0.318 ns
+     - -0.3248 ns
+     - -0.324 ns
    * - High pulse width, Q falling
      - GATE slew 0.02 ns
-     - 0.3176 ns
+     - 0.3181 ns
      - 0.318 ns
 
 The searches themselves are tested on three more netlists in the same folder: the schematic with ``search_count`` set to 4, a latch whose Q never leaves VGND (no bracket, and a reference that does not settle), and a latch whose output has no solution once D passes half the swing (a transient that stops short).

@@ -44,7 +44,7 @@ First review
      - One ngspice process per cell and corner, with 7 by 7 constraint tables and a 12-step bisection, needs about 2,800 transients a corner for ``ecrow__dlxtp_1`` alone. That process runs 11 to 26 minutes and cannot be split, and Releases 2 and 3 come to 100 to 200 CPU-minutes, past the 60 minute CI limit on 2 cores.
      - serious
      - A job is one table of one cell at one corner, queued over all cores. Constraint tables are 3 by 3 with a bracketed search of at most 6 steps, seeded from the neighbouring point. The simulation step is fixed in the rule table, and the CI budget is measured on 8 and on 2 cores.
-     - The characteriser's job queue and the constraint search of ``ecrow__dlxtp_1`` (``doc/characterisation.rst``), and the timed CI runs on 8 and on 2 cores (``taskset -c 0,1``) kept in ``doc/budget.rst``.
+     - The characteriser's job queue and the constraint search of ``ecrow__dlxtp_1``, which takes at most 20 transients a point in place of 6 (``doc/characterisation.rst``), and the timed CI runs on 8 and on 2 cores (``taskset -c 0,1``) kept in ``doc/budget.rst``.
    * - 7
      - With every gate on a 0.24 um grid, the contacted gate pitch of 0.78 um rounds up to 0.96 um. A conventional positive latch then needs 9.60 um against the 8.16 um (17 sites) of its area row, and ``ecrow__dlclkp_1`` needs 22 sites against 21.
      - serious

@@ -12,6 +12,8 @@ ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package 
 
 All three commands do all of the set-up on a fresh machine. `make lefcheck` and `make access` run the abstract checks alone, on the committed LEF files and the GDS in `build/gds`; `doc/abstracts.rst` describes both. `doc/block.rst` describes the example block and its flow. The characterisation runs one ngspice process for each job, as many at once as the cores that make may use; set `JOBS` to run fewer. `doc/characterisation.rst` describes the method. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
 
+You can measure the latch's timing windows with `python3 benches/latch_study/study.py NETLIST...` after `make extract` (for example on `build/extracted/ecrow__dlxtp_1.spice` and the cell's schematic). It prints GATE to Q and D to Q delays, setup, hold and high pulse width found by bisection, and the input capacitances, at the point of the inverter bench below, and `doc/template.rst` keeps its table.
+
 The inverter bench drives A with straight 0.12 ns ramps (0.072 ns from 20 to 80 %), loads Y with 10 fF and measures both delays at 50 % at tt, 3.3 V and 25 C, with the kit's combined models, on one thread and at a fixed 2 ps step. You can bench another tree's drawing by pointing `INV_1_EXTRACTED` and `INV_1_SCHEMATIC` at its netlists and `INV_1_BENCH` at a folder of its own. The schematic has no junction areas and no wiring, so it runs about 10 ps faster on both edges than the extracted netlist.
 
 ## Sign-off
