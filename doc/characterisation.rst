@@ -145,7 +145,7 @@ Each search job is one ngspice process. Its ``.control`` block searches the poin
 
 Setup and hold offsets stay within the reference offset on either side. A pulse is no shorter than its own edges, so the pulse search starts at the ramp plus one resolution, and a width that passes there is the result. On the development netlist this is the case at 0.3 ns and 3.5 ns.
 
-A closed latch can hold either value, so an operating point alone could settle in either state. The leakage job therefore runs in two rounds, each one ngspice process. The first stores each state in a short transient, with GATE high and D at the value to store, then GATE and D at their levels, and writes every node voltage at its end to a raw file. The second solves all six states at once, each in its own copy of the cell with its own sources, from those voltages as nodesets and at a gmin of 1e-15 S. A state whose Q is not within 2 % of VDD of its stored value fails the job. The ``when`` of a closed state names Q, which equals the stored value: ``D&!GATE&!Q`` is D high and GATE low with 0 stored. The capacitance job holds GATE high for the first 0.1 ns (the lead) with every input low, so that the latch stores 0, and starts its windows 1.03 ns later than for other cells.
+A closed latch can hold either value, so an operating point alone could settle in either state. The leakage job therefore runs in two rounds, each one ngspice process. The first stores each state in a short transient, with GATE high and D at the value to store, then GATE and D at their levels, and writes every node voltage at its end to a raw file. The second solves all six states at once, each in its own copy of the cell with its own sources, from those voltages as nodesets and at a gmin of 1e-15 S. A state whose Q does not lie within the settled fraction of the rule table (``settled_fraction``, 2 % of VDD) of its stored value fails the job. The ``when`` of a closed state names Q, which equals the stored value: ``D&!GATE&!Q`` is D high and GATE low with 0 stored. The capacitance job holds GATE high for the first 0.1 ns (the lead) with every input low, so that the latch stores 0, and starts its windows later than for other cells by one setting edge, the least slew's ramp and the settle time (1.03 ns).
 
 The cell group holds ``latch ("IQ", "IQ_N") { enable : "GATE" ; data_in : "D" ; }``, and GATE carries ``clock : true``. The constraint tables use the templates ``constraint_3x3`` (related_pin_transition by constrained_pin_transition) and ``width_3`` (related_pin_transition), which are written only into a library that holds a latch. The high pulse width is given as the ``min_pulse_width`` timing group, with no ``min_pulse_width_high`` attribute, because signoff's arcs check simulates only the timing group and OpenSTA would build a second, scalar width check from the attribute.
 

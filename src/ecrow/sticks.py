@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ecrow import devices
 from ecrow import rules as table
 from ecrow.rules import nm, track_x
 
@@ -319,11 +320,11 @@ def clashes(objects, limit):
 
 
 def gap_box(a, b):
-    """The box between two boxes that do not touch."""
-    return (min(a[2], b[2]) if a[2] < b[0] or b[2] < a[0] else max(a[0], b[0]),
-            min(a[3], b[3]) if a[3] < b[1] or b[3] < a[1] else max(a[1], b[1]),
-            max(a[0], b[0]) if a[2] < b[0] or b[2] < a[0] else min(a[2], b[2]),
-            max(a[1], b[1]) if a[3] < b[1] or b[3] < a[1] else min(a[3], b[3]))
+    """The box between two boxes that do not touch: their overlap along an axis where they overlap, and the gap
+    along an axis where they are apart."""
+    x0, x1 = sorted((max(a[0], b[0]), min(a[2], b[2])))
+    y0, y1 = sorted((max(a[1], b[1]), min(a[3], b[3])))
+    return x0, y0, x1, y1
 
 
 def notches(objects, limit):
@@ -413,17 +414,24 @@ def strap_span(rules, item, net):
     return rows[0], rows[-1] + nm(rules.draw.licon)
 
 
-def contact_rows(rules, item, net, limit=None):
+def strap(rules, item, net, centre):
+    """li1 box over the contacts of a net at x = centre in a placed strip, a rail's strap reaching its rail."""
+    licon, end = nm(rules.draw.licon), nm(rules.draw.li1_licon_end)
+    y0, y1 = strap_span(rules, item, net)
+    y0 = 0 if net == RAILS["n"] and item.strip.band == "n" else y0 - end
+    y1 = nm(rules.site.height) if net == RAILS["p"] and item.strip.band == "p" else y1 + end
+    return centre - licon // 2, y0, centre + licon // 2, y1
+
+
+def contact_rows(rules, item, net):
     """y of the bottom of each diffusion contact of a net in a placed strip, in nm.
 
     As many contacts as fit in the window are packed against the band's outer edge, so that their straps leave the
-    most room for li1 between the strip and the gate contact row. A limit caps the count.
+    most room for li1 between the strip and the gate contact row.
     """
     licon, space = nm(rules.draw.licon), nm(rules.draw.licon_space)
     low, high = contact_window(rules, item, net)
-    count = max(0, (high - low + space) // (licon + space))
-    if limit is not None:
-        count = min(count, limit)
+    count = devices.contact_count(high - low, 0, licon, space)
     if item.strip.band == "p":
         return [high - licon - index * (licon + space) for index in range(count)][::-1]
     return [low + index * (licon + space) for index in range(count)]
@@ -723,7 +731,6 @@ def measure(diagram, rules=None):
     rail_li1 = -(-nm(rules.rails.li1_width) // 2)
     li1 = [(RAILS["n"], "rail VGND", (0, 0, width, rail_li1)),
            (RAILS["p"], "rail VPWR", (0, height - rail_li1, width, height))]
-    end = nm(draw.li1_licon_end)
     for band in BANDS:
         for net, centre, item in contacts[band]:
             low, high = contact_window(rules, item, net)
@@ -731,10 +738,7 @@ def measure(diagram, rules=None):
                 problems.append(f"strip '{item.strip.text}' leaves {um(max(high - low, 0)):.3f} um for its {net} "
                                 f"contacts, less than the {draw.licon} um contact")
                 continue
-            rows = contact_rows(rules, item, net)
-            y0 = 0 if net == RAILS["n"] and band == "n" else rows[0] - end
-            y1 = height if net == RAILS["p"] and band == "p" else rows[-1] + licon + end
-            li1.append((net, f"{band} contact {net}", (centre - licon // 2, y0, centre + licon // 2, y1)))
+            li1.append((net, f"{band} contact {net}", strap(rules, item, net, centre)))
     strap_y0, strap_y1 = cut_y0 - nm(draw.li1_licon_end), cut_y0 + licon + nm(draw.li1_licon_end)
     for net, pad, box, cut in pad_boxes:
         li1.append((net, f"pad {pad.track}", (cut[0], strap_y0, cut[2], strap_y1)))
@@ -801,7 +805,7 @@ def measure(diagram, rules=None):
             problems.append(f"crossing {net} joins no contacts in both bands")
 
     # Keep every internal net on one side of each full-height pin bar, so that li1 alone can wire it
-    full = (0, nm(rules.pins.bottom), 0, nm(rules.pins.top))
+    full_bottom, full_top = nm(rules.pins.bottom), nm(rules.pins.top)
     places = {}
     for band in BANDS:
         for net, centre, _ in contacts[band]:
@@ -813,7 +817,7 @@ def measure(diagram, rules=None):
     for net, xs in sorted(places.items()):
         if net in RAILS.values() or net in diagram.met1:
             continue
-        cutting = [pin for pin, box in bars.items() if pin != net and box[1] <= full[1] and box[3] >= full[3]
+        cutting = [pin for pin, box in bars.items() if pin != net and box[1] <= full_bottom and box[3] >= full_top
                    and min(xs) < (box[0] + box[2]) // 2 < max(xs)]
         if cutting:
             problems.append(f"pin {', '.join(cutting)} cuts the li1 of {net} in two")

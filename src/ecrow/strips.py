@@ -5,39 +5,28 @@ from ecrow import rules as table
 from ecrow.rules import nm
 
 
-def contact_rows(rules, item, net, limit=None):
+def contact_rows(rules, item, net):
     """The diffusion contacts of a net in a placed strip, as the diagram measures them, refused if there are none."""
-    rows = sticks.contact_rows(rules, item, net, limit)
+    rows = sticks.contact_rows(rules, item, net)
     if not rows:
         raise sticks.StickError(f"strip '{item.strip.text}' holds no {net} contact")
     return rows
 
 
-def straps(result, rules=None, limits=None):
-    """(net, box) of the li1 strap over every diffusion contact, rail straps reaching their rail.
-
-    limits caps the contact count of a net in a band, as {(band, net): count}.
-    """
+def straps(result, rules=None):
+    """(net, box) of the li1 strap over every diffusion contact, as the diagram measures it."""
     rules = rules or table.load()
-    licon, end = nm(rules.draw.licon), nm(rules.draw.li1_licon_end)
-    height = nm(rules.site.height)
     found = []
     for item in result.placed:
         for index, (element, _, _) in enumerate(item.spans):
-            if not isinstance(element, sticks.Contact):
-                continue
-            x = sticks.contact_centre(rules, item.spans, index)
-            rows = contact_rows(rules, item, element.net, (limits or {}).get((item.strip.band, element.net)))
-            y0, y1 = rows[0] - end, rows[-1] + licon + end
-            if element.net == "VGND":
-                y0 = 0
-            if element.net == "VPWR":
-                y1 = height
-            found.append((element.net, (x - licon // 2, y0, x + licon // 2, y1)))
+            if isinstance(element, sticks.Contact):
+                centre = sticks.contact_centre(rules, item.spans, index)
+                contact_rows(rules, item, element.net)
+                found.append((element.net, sticks.strap(rules, item, element.net, centre)))
     return found
 
 
-def draw(result, shapes, rules=None, limits=None):
+def draw(result, shapes, rules=None):
     """Add the diffusion, poly, contacts, straps and pins of a measured diagram to a cell's shapes."""
     rules = rules or table.load()
     draw_rules, bands = rules.draw, rules.bands
@@ -59,9 +48,9 @@ def draw(result, shapes, rules=None, limits=None):
         for index, (element, _, _) in enumerate(item.spans):
             if isinstance(element, sticks.Contact):
                 x = sticks.contact_centre(rules, item.spans, index)
-                for y in contact_rows(rules, item, element.net, (limits or {}).get((item.strip.band, element.net))):
+                for y in contact_rows(rules, item, element.net):
                     shapes.add("licon1", x - licon // 2, y, x + licon // 2, y + licon)
-    for _, box in straps(result, rules, limits):
+    for _, box in straps(result, rules):
         shapes.add("li1", *box)
 
     # Gate contacts, their straps and one npc stripe along the row
