@@ -9,7 +9,7 @@ TIMED := bash scripts/timed
 # Run the package from this tree, so that a patched copy builds its own sources
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv primitives cells tech extract lib verilog block test lefcheck access abstracts area signoff check clean bench-inv_1
+.PHONY: all venv primitives cells tech extract lib verilog block test lefcheck access abstracts signoff check clean bench-inv_1
 
 all: verilog block
 
@@ -86,21 +86,13 @@ access: venv
 abstracts: cells
 	$(MAKE) lefcheck access
 
-# Hold each drawn cell's outline area to its area row
-# signoff's spec check measures the layout's bounding box, which takes in the wells past VPWR, so this check
-# stands in for its area rows (signoff/pending).
-AREA_CELLS := ecrow__inv_1 ecrow__conb_1 ecrow__dlxtp_1
-
-area: cells
-	$(TIMED) area $(PYTHON) -m ecrow.area --limits signoff/ecrow.limits.toml --gds $(BUILD)/gds $(AREA_CELLS)
-
 # Judge the device test cells on both views, then the whole library
 signoff: all
 	$(TIMED) signoff-primitives signoff run signoff/primitives.toml
 	$(TIMED) signoff-primitives-mag signoff run signoff/primitives.toml -D view=mag
 	$(TIMED) signoff signoff run signoff/ecrow.toml
 
-check: all test abstracts area signoff
+check: all test abstracts signoff
 
 clean:
 	rm -rf $(BUILD)

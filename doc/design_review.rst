@@ -259,7 +259,7 @@ The band-filling pfet lets a pfet that fills the p band reach 3.835 um, with the
      - signoff's spec check measures an area row on the layout's bounding box, which now takes in the wells past VPWR: 6.0048 um2 for ``ecrow__inv_1`` and 10.008 um2 for ``ecrow__conb_1``, against rows of 5.8608 and 9.768 um2. The drawn checks of the same run give ``ecrow__inv_1.area_um2`` as the outline's 5.8608 um2.
      - serious
      - None in the design, because the cells' outlines and sites are unchanged. The two rows stay open as ``tool:`` rows in ``signoff/pending``.
-     - ``make area`` holds each drawn cell's outline to its area row (``ecrow.area``, with its tests in ``tests/test_area.py``).
+     - ``make area`` held each drawn cell's outline to its area row until the specification replaced the area rows by width rows (``inv_1_width`` and the rest), which signoff's spec check judges on the bounding box's width. ``ecrow.area`` was then removed.
 
 The cases that held were: every partial overlap across VPWR and VGND of ``ecrow__inv_1``, ``ecrow__conb_1`` and ``ecrow__tap_1`` at every site offset, in all four pairs of flips (408 pairs in 53 rows); a test cell with a 0.42 um pfet against 3.74 um facing the three cells and itself across VPWR at every offset (204 pairs), and the same with its drain contacts moved above the contact line, which both decks flagged as li.3; and the block's committed placement streamed again with the new cells, whose upright top row puts the nwell 57.08 um up in a die 64.195 um high, through signoff's routed check. The reviewer also worked by hand the end caps across VPWR (0.21 um apart), the nwell above a band-filling pfet (0.335 um against 0.33 um) and the li1 of a contact at the line (0.17 um from the rail li1), and read that the LEF keeps its size and carries no nwell. The reviewer did not run lvs, pex, the block flow or the unit tests.
 

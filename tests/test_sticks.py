@@ -50,13 +50,12 @@ def test_library_diagram_fits(entry):
 
 
 @pytest.mark.parametrize("entry", sticks.DIAGRAMS, ids=lambda entry: entry["name"])
-def test_library_diagram_uses_the_locked_area(entry):
+def test_library_diagram_uses_the_locked_width(entry):
     specs = tomllib.loads(LIMITS.read_text())["spec"]
-    limit, = [spec["max"] for spec in specs if spec["figure"] == f"{entry['name']}.area_um2"]
-    site_area = RULES.site.width * RULES.site.height
-    print(f"{entry['name']}: {entry['sites']} sites against {limit} um2")
-    assert entry["sites"] * site_area <= limit + 1e-6
-    assert (entry["sites"] + 1) * site_area > limit + 1e-6
+    limit, = [spec["max"] for spec in specs if spec["figure"] == f"{entry['name']}.width_um"]
+    print(f"{entry['name']}: {entry['sites']} sites against {limit} um")
+    assert entry["sites"] * RULES.site.width <= limit + 1e-6
+    assert (entry["sites"] + 1) * RULES.site.width > limit + 1e-6
 
 
 def test_latch_strip_widths():

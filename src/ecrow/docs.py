@@ -286,9 +286,8 @@ def band_filling_section(rules):
         "Three shapes reach past a cell's outline. In a block the nwell and hvi lie inside the nwell and hvi of "
         "the flipped row above VPWR, and the tap cell's psdm lies in the strip along VGND in which no other cell "
         "draws an implant. At the edge of a block's core they reach out of the core, so the core must keep at "
-        "least this margin to the die edge. A cell's area is its outline, which these shapes leave unchanged. "
-        "signoff's spec check measures the area rows on the layout's bounding box instead, so those rows stay "
-        "open in signoff/pending, and ``make area`` holds every drawn cell's outline to its row.",
+        "least this margin to the die edge. A cell's width is its outline's, which these shapes leave "
+        "unchanged, and the specification's size rows hold the width.",
         "",
     ]
     lines += grid(["Layer", "Cells", "Edge", "Reach (um)"], [

@@ -7,7 +7,7 @@ ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package 
 | Command | What it does |
 |---|---|
 | `make` | sets up `.venv`, draws the device test cells and every row cell (`build/gds`, `build/mag`, `build/lef`) and the corner and edge arrays (`build/corners`), writes the technology LEF (`build/tech`) and the extracted netlists (`build/extracted`), characterises every cell at both corners (`build/lib`), writes the Verilog views (`build/verilog`), and places and routes the example block (`build/block`) |
-| `make check` | does the same, then runs the unit tests, the abstract checks `ecrow.lefcheck` and `ecrow.access` on `lef/`, the outline area check `ecrow.area`, `signoff run signoff/primitives.toml` on the GDS and again with `-D view=mag`, and `signoff run signoff/ecrow.toml` |
+| `make check` | does the same, then runs the unit tests, the abstract checks `ecrow.lefcheck` and `ecrow.access` on `lef/`, `signoff run signoff/primitives.toml` on the GDS and again with `-D view=mag`, and `signoff run signoff/ecrow.toml` |
 | `make bench-inv_1` | does what `make` does, then measures the rise and fall delays of `ecrow__inv_1` on its extracted and its schematic netlist (`build/bench/inv_1`) |
 
 All three commands do all of the set-up on a fresh machine. `make lefcheck` and `make access` run the abstract checks alone, on the committed LEF files and the GDS in `build/gds`; `doc/abstracts.rst` describes both. `doc/block.rst` describes the example block and its flow. The characterisation runs one ngspice process for each job, as many at once as the cores that make may use; set `JOBS` to run fewer. `doc/characterisation.rst` describes the method. The virtual environment is made with `python3` (set `PYTHON_BASE` to use another interpreter). Every step runs the package from the tree it sits in (`PYTHONPATH=src`), so a patched copy of the project builds its own sources. CI runs `.ci/run`, which installs what it uses and then runs `make check`.
@@ -20,7 +20,7 @@ The inverter bench drives A with straight 0.12 ns ramps (0.072 ns from 20 to 80 
 
 The library is judged by `signoff`, the sign-off command of the project. Its last line is the verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, view, fault and document of the specification that is not built yet. No release is cut while that file holds a row.
 
-signoff's spec check measures an area row on the layout's bounding box, which takes in the nwell and hvi that every row cell draws 0.1 um past VPWR. A cell's area is its outline, so those rows stand open in `signoff/pending` as `tool:` rows, and `make area` holds each drawn cell's outline to its row in their place.
+The specification holds each cell's width, which only the outline sets, in place of its area, because every row cell is 4.07 um tall and signoff's spec check takes size figures on the layout's bounding box, which takes in the nwell and hvi that every row cell draws 0.1 um past VPWR. signoff judges these width rows itself, so the project has no area check of its own.
 
 The specification is `signoff/ecrow.limits.toml`, a locked copy that must not be edited. It is refreshed from the shared lock folder with `rsync`, and signoff's lock check compares the two wherever the lock folder is present.
 
