@@ -3,7 +3,7 @@
 import gdstk
 import pytest
 
-from ecrow import cells, devices, gds, layers, row
+from ecrow import cells, devices, gds, layers, row, sticks
 from ecrow import rules as table
 from ecrow.rules import nm
 
@@ -37,6 +37,35 @@ def test_width_is_whole_sites(drawn, name):
     (x0, y0, x1, y1), = boxes(drawn[name], "prBoundary")
     assert (x0, y0, y1) == (0, 0, HEIGHT)
     assert table.sites(RULES, (x1 - x0) / 1000) == cells.module(name).SITES
+
+
+# Hold the drawn n strips to the edge window
+def n_strips(cell):
+    """The n diffusion strips of a cell, those below the nwell edge, as (name, box) in nm."""
+    nwell = nm(RULES.wells.nwell_bottom)
+    return [(f"at x = {box[0] / 1000:.3f} um", box) for box in boxes(cell, "diff") if box[3] < nwell]
+
+
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_n_strips_keep_the_edge_window(drawn, name):
+    (_, _, width, _), = boxes(drawn[name], "prBoundary")
+    strips = n_strips(drawn[name])
+    print(f"{name}: n strips {[box for _, box in strips]}")
+    assert sticks.edge_problems(RULES, width, strips) == []
+
+
+# Put the latch's edge strip back on the band's bottom, where a one-site gap failed Magic's hvntm.1
+def test_latch_edge_strip_on_the_band_bottom_is_refused(drawn):
+    cell = drawn["ecrow__dlxtp_1"]
+    (_, _, width, _), = boxes(cell, "prBoundary")
+    strips = n_strips(cell)
+    edge = min(strips, key=lambda strip: strip[1][0])
+    low = nm(RULES.bands.ndiff_bottom)
+    moved = (edge[1][0], low, edge[1][2], low + edge[1][3] - edge[1][1])
+    problems = sticks.edge_problems(RULES, width, [(edge[0], moved)])
+    print(problems)
+    assert problems == [f"n strip at x = 0.150 um near the left edge covers y = 0.625 to 1.045 um, not the edge window "
+                        "y = 1.365 to 1.695 um"]
 
 
 # Shapes allowed past the outline, as (below VGND, above VPWR) in nm

@@ -128,6 +128,11 @@ def p_contact_line(table):
     return table.site.height - table.rails.li1_width / 2 - table.draw.li1_space - table.draw.li1_licon_end
 
 
+def apart(table):
+    """The least distance at which Magic keeps the regrown hvntm of two n strips apart."""
+    return table.edge_strips.hvntm_space + 2 * table.edge_strips.regrow
+
+
 def narrow_strip_top(table):
     """The highest top of the p band at which a least-width strip keeps one signal contact."""
     return table.bands.contact_p_top + table.devices.w_min - table.draw.diff_licon_side - table.draw.licon
@@ -175,6 +180,17 @@ RELATIONS = [
     ("gate_row_on_ndiff", "bands", "gate_contact_bottom", lambda r: r.bands.ndiff_top, G, 0, "gate contact row"),
     ("gate_row_on_pdiff", "bands", "gate_contact_bottom", lambda r: r.bands.pdiff_bottom - r.draw.licon, -G, 0, "gate contact row"),
     ("nsdm_on_ndiff", "implants", "nsdm_bottom", lambda r: r.bands.ndiff_bottom, -G, 0, "nsdm does not reach"),
+
+    ("edge_near_in_clearance", "edge_strips", "near", lambda r: r.bands.edge_clearance, 0, -G, "inside the edge clearance"),
+    ("edge_far_on_near", "edge_strips", "far", lambda r: r.edge_strips.near, G, 0, "does not lie past the near one"),
+    ("edge_far_one_site", "edge_strips", "far", lambda r: (r.edge_strips.joined - r.site.width) / 2, 0, G, "across one site"),
+    ("edge_joined_apart", "edge_strips", "joined", apart, -G, 0, "which Magic joins, reach"),
+    ("edge_reach_short", "edge_strips", "reach", lambda r: apart(r) - r.edge_strips.near, 0, -G, "from a neighbour's edge strip"),
+    ("edge_regrow_wide", "edge_strips", "regrow", lambda r: (r.edge_strips.near + r.edge_strips.reach - r.edge_strips.hvntm_space) / 2, 0, G, "from a neighbour's edge strip"),
+    ("edge_hvntm_space_wide", "edge_strips", "hvntm_space", lambda r: r.edge_strips.near + r.edge_strips.reach - 2 * r.edge_strips.regrow, 0, G, "from a neighbour's edge strip"),
+    ("edge_window_short", "edge_strips", "window", lambda r: r.edge_strips.hvntm_width - 2 * r.edge_strips.regrow, 0, -G, "narrower than the hvntm width"),
+    ("edge_hvntm_wide", "edge_strips", "hvntm_width", lambda r: 2 * r.edge_strips.regrow + r.edge_strips.window, 0, G, "narrower than the hvntm width"),
+    ("edge_window_tall", "edge_strips", "window", lambda r: r.devices.w_min, 0, G, "cannot cover"),
 
     ("tap_pitch_over", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, 0, G, "does not keep every diffusion"),
     ("tap_pitch_under", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, 0, -G, "does not keep every diffusion"),
@@ -315,6 +331,17 @@ def test_p_diffusion_across_vpwr(tmp_path, step, fails):
     text = edit("draw", "diff_space", number(space), text)
     print(f"diff_space = {number(space)} with FET margins of 0.25 um")
     judged(tmp_path, text, fails, "within the diffusion spacing")
+
+
+# Widen the reach, so that only edge strips across two sites meet the distance at which hvntm stays apart
+@pytest.mark.parametrize("step, fails", [(0, False), (G, True)])
+def test_edge_strips_across_two_sites(tmp_path, step, fails):
+    edge = BASE.edge_strips
+    space = 2 * edge.near + 2 * BASE.site.width - 2 * edge.regrow + step
+    text = edit("edge_strips", "reach", "1.2")
+    text = edit("edge_strips", "hvntm_space", number(space), text)
+    print(f"hvntm_space = {number(space)} with a reach of 1.2 um")
+    judged(tmp_path, text, fails, "across two sites")
 
 
 # Lower the p band so that only the n-band end cap meets its limit

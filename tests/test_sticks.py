@@ -39,6 +39,14 @@ def edit_rules(**values):
     return rules
 
 
+# Tests of other rules move the inverter case's n strip off the edge offsets, or need it on the band's bottom, so
+# they drop the edge window with a reach of zero
+def free(rules=None):
+    rules = copy.deepcopy(rules or RULES)
+    rules.edge_strips.reach = 0
+    return rules
+
+
 # Library diagrams
 
 @pytest.mark.parametrize("entry", sticks.DIAGRAMS, ids=lambda entry: entry["name"])
@@ -145,8 +153,9 @@ def test_one_contacted_column_too_wide_is_refused():
 
 
 def test_band_sum_at_the_limit_fits_and_just_past_is_refused():
-    assert problems_of(edit_strips(case("inverter"), l=0.57)) == []
-    problems = problems_of(edit_strips(case("inverter"), l=0.575))
+    entry = edit_strips(case("inverter"), "n", at=0.15)
+    assert problems_of(edit_strips(entry, l=0.57)) == []
+    problems = problems_of(edit_strips(entry, l=0.575))
     assert any(p.startswith("n band needs 1.145 um") for p in problems)
 
 
@@ -186,15 +195,80 @@ def test_length_limit():
 
 
 def test_edge_clearance():
-    assert problems_of(edit_strips(case("inverter"), at=0.15)) == []
-    assert any("left of 0.150 um" in p for p in problems_of(edit_strips(case("inverter"), at=0.145)))
+    assert problems_of(edit_strips(case("inverter"), "p", at=0.15)) == []
+    for band in ("n", "p"):
+        problems = problems_of(edit_strips(case("inverter"), band, at=0.145))
+        print(f"{band} strip at 0.145 um: {problems}")
+        assert any("left of 0.150 um" in p for p in problems)
+
+
+# Hold n strips near a side edge to the edge window, in a cell of 17 sites
+WIDE = 17 * nm(RULES.site.width)
+
+
+@pytest.mark.parametrize("box, message", [
+    ((150, 1275, 1220, 1695), None),
+    ((185, 1275, 1220, 1695), None),
+    ((145, 1275, 1220, 1695), "0.145 um from the left edge"),
+    ((155, 1275, 1220, 1695), "0.155 um from the left edge"),
+    ((180, 1275, 1220, 1695), "0.180 um from the left edge"),
+    ((190, 1275, 1220, 1695), "0.190 um from the left edge"),
+    ((920, 625, 1990, 1045), None),
+    ((915, 1275, 1985, 1695), "0.915 um from the left edge"),
+    ((WIDE - 1220, 1275, WIDE - 150, 1695), None),
+    ((WIDE - 1220, 1275, WIDE - 155, 1695), "0.155 um from the right edge"),
+    ((WIDE - 1990, 625, WIDE - 920, 1045), None),
+    ((WIDE - 1985, 1275, WIDE - 915, 1695), "0.915 um from the right edge"),
+    ((150, 1365, 1220, 1695), None),
+    ((150, 1370, 1220, 1695), "covers y = 1.370 to 1.695 um, not the edge window y = 1.365 to 1.695 um"),
+    ((150, 1275, 1220, 1690), "covers y = 1.275 to 1.690 um"),
+    ((WIDE - 1220, 1370, WIDE - 150, 1695), "near the right edge covers y = 1.370"),
+    ((150, 625, 1220, 1045), "covers y = 0.625 to 1.045 um"),
+])
+def test_edge_strip_rule(box, message):
+    problems = sticks.edge_problems(RULES, WIDE, [("S", box)])
+    print(f"{box}: {problems}")
+    if message is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and message in problems[0]
+
+
+# A strip near both edges of a narrow cell keeps both offsets
+@pytest.mark.parametrize("box, count", [((185, 945, 1255, 1695), 0), ((190, 945, 1250, 1695), 2),
+                                        ((185, 945, 1250, 1695), 1), ((190, 945, 1255, 1695), 1)])
+def test_edge_strip_rule_on_both_edges(box, count):
+    problems = sticks.edge_problems(RULES, 3 * nm(RULES.site.width), [("S", box)])
+    print(f"{box}: {problems}")
+    assert len(problems) == count
+
+
+# Stand n strips near a side edge against the top of the band, and the rest on its bottom
+@pytest.mark.parametrize("sites, at, bottom", [(3, 0.185, 1275), (7, 0.15, 1275), (7, 0.92, 625), (7, 1.37, 625),
+                                               (7, 1.375, 1275), (7, 2.14, 1275)])
+def test_edge_strips_stand_at_the_band_top(sites, at, bottom):
+    entry = edit_strips(case("inverter"), "n", at=at)
+    entry["sites"] = sites
+    result = sticks.measure(sticks.from_table(entry))
+    strip, = [item for item in result.placed if item.strip.band == "n"]
+    print(f"{sites} sites, n strip at {at} um: y = {strip.y0} to {strip.y1} nm")
+    assert (strip.y0, strip.y1) == (bottom, bottom + 420)
+
+
+@pytest.mark.parametrize("at, fails", [(0.15, False), (0.185, False), (0.16, True), (0.92, False), (0.915, True)])
+def test_diagram_with_a_strip_off_the_edge_offsets(at, fails):
+    entry = edit_strips(case("inverter"), "n", at=at)
+    entry["sites"] = 7
+    found = [p for p in problems_of(entry) if "neither" in p]
+    print(f"n strip at {at} um: {found}")
+    assert bool(found) == fails
 
 
 def test_pin_keeps_li1_spacing_to_contacts():
     entry = case("inverter")
     entry["sites"] = 4
-    assert problems_of(edit_strips(entry, at=0.235)) == []
-    problems = problems_of(edit_strips(entry, at=0.24))
+    assert problems_of(edit_strips(entry, at=0.235), free()) == []
+    problems = problems_of(edit_strips(entry, at=0.24), free())
     assert "li1 of n contact VGND is 0.165 um from pin A, less than 0.17 um" in problems
 
 
@@ -205,12 +279,17 @@ def test_pad_overlaps_its_gate_by_the_poly_width():
     assert any("overlaps gate MN1 by 0.145 um" in p for p in problems_of(edit_strips(entry, at=0.425)))
 
 
+# Widen the clock gate's latch n strip until the end cap of MN2 comes within the poly spacing of the MP3 pad
 def test_pads_keep_poly_spacing_to_end_caps():
     entry = copy.deepcopy(sticks.DLCLKP_1)
-    entry["strips"][0]["w"] = 0.905
-    assert not any(p.startswith("poly") for p in problems_of(entry))
-    entry["strips"][0]["w"] = 0.91
-    assert "poly of MN2 is 0.205 um from pad 3, less than 0.21 um" in problems_of(entry)
+    entry["strips"][2]["w"] = 0.905
+    inside = [p for p in problems_of(entry) if p.startswith("poly")]
+    print(f"latch n strip W = 0.905 um: {inside}")
+    assert inside == []
+    entry["strips"][2]["w"] = 0.91
+    past = problems_of(entry)
+    print(f"latch n strip W = 0.91 um: {past}")
+    assert "poly of MN2 is 0.205 um from pad 6, less than 0.21 um" in past
 
 
 # A jog bar lies one poly spacing past the gate contact row, so the strips beside a jog may reach 0.545 um (n)
@@ -261,9 +340,9 @@ def test_gate_contact_keeps_its_spacing_to_diffusion():
 def past_limit(entry, band, inside, past):
     """The problems of a diagram with the rules just past a limit, once it passes just inside it."""
     print(f"{band} band inside: {inside}")
-    assert problems_of(entry, edit_rules(**inside)) == []
+    assert problems_of(entry, free(edit_rules(**inside))) == []
     print(f"{band} band past: {past}")
-    return problems_of(entry, edit_rules(**past))
+    return problems_of(entry, free(edit_rules(**past)))
 
 
 # Lower the n band and widen its strip, so that the contact line and not the diffusion sets the lowest Y contact

@@ -13,11 +13,11 @@ module ecrow__dlxtp_1 (D, GATE, Q);
 
   specify
     // D to Q: cell_rise and cell_fall at index_1 2 (0.12 ns), index_2 3 (0.0094 pF)
-    (D => Q) = (0.386374, 0.487173);
+    (D => Q) = (0.386367, 0.48717);
     // GATE rising to Q: cell_rise and cell_fall at index_1 2 (0.12 ns), index_2 3 (0.0094 pF)
-    (posedge GATE => (Q +: D)) = (0.619925, 0.569115);
+    (posedge GATE => (Q +: D)) = (0.617182, 0.566951);
     // D to falling GATE: setup_falling and hold_falling, each the greater of rise_constraint and fall_constraint at index_1 1 (0.3 ns), index_2 1 (0.3 ns)
-    $setuphold(negedge GATE, D, 0.307848, 0.0126302);
+    $setuphold(negedge GATE, D, 0.30919, 0.010125);
     // GATE high: min_pulse_width rise_constraint at index_1 1 (0.3 ns)
     $width(posedge GATE, 0.501);
   endspecify

@@ -298,6 +298,52 @@ def band_filling_section(rules):
     return lines
 
 
+# n strips near a side edge
+
+def edge_strip_section(rules):
+    edge, bands, site = rules.edge_strips, rules.bands, rules.site
+    apart = round(edge.hvntm_space + 2 * edge.regrow, 3)
+    bottom = round(bands.ndiff_top - edge.window, 3)
+
+    def span(offsets, sites):
+        low, high = (round(2 * offset + sites * site.width, 3) for offset in offsets)
+        return f"{n(low)} to {n(high)}"
+
+    lines = heading("n strips near a side edge", "-")
+    lines += [
+        f"Magic does not read the drawn hvntm. Its DRC deck grows hvntm again by {n(edge.regrow)} um around every "
+        f"MV n diffusion under poly, bridges two shapes that are closer than the {n(edge.hvntm_space)} um hvntm "
+        f"spacing and closes notches. Two n strips of neighbouring cells at most {n(edge.joined)} um apart are "
+        f"therefore joined into one hvntm shape, and strips {n(apart)} um or more apart stay apart. At 1.065 um, "
+        "between the two, the grown shapes lie 0.695 um apart and fail hvntm.2. Where two strips are joined, the "
+        f"bridge must be at least the {n(edge.hvntm_width)} um hvntm width, so the strips must overlap by "
+        f"{n(edge.window)} um in y.",
+        "",
+        f"The template keeps the strips of neighbouring cells out of both faults. An n strip within {n(edge.reach)} um "
+        f"of a side edge sits exactly {n(edge.near)} or {n(edge.far)} um from that edge and covers the top "
+        f"{n(edge.window)} um of the n band (y = {n(bottom)} to {n(bands.ndiff_top)} um). Every other n strip keeps "
+        f"at least {n(edge.reach)} um from both side edges. The stick model stands such an edge strip against the "
+        "top of the n band and refuses a diagram that breaks the rule, and a unit test holds every drawn cell to "
+        "it. Across any gap the strips of two cells then lie at one of these distances:",
+        "",
+    ]
+    lines += grid(["Placement", "Distance (um)", "In Magic"], [
+        ("Edge strips of abutting cells", span((edge.near, edge.far), 0), "joined"),
+        ("Edge strips across one site", span((edge.near, edge.far), 1), "joined"),
+        ("Edge strips across two sites", span((edge.near, edge.far), 2), "apart"),
+        ("An edge strip and any other strip", f"at least {n(round(edge.near + edge.reach, 3))}", "apart"),
+    ])
+    lines += [
+        "The rule was found on a legal placement. In a flipped row, ecrow__dlxtp_1 mirrored, one ecrow__fill_1 "
+        "and ecrow__inv_1 failed hvntm.1, because the latch's first n strip lay on the bottom of the band "
+        "(y = 0.625 to 1.045 um) and Magic's bridge to the inverter's strip left a 0.23 um sliver beside the "
+        "latch's middle strip. The upright mirror image was clean. The gap array of doc/corners.rst holds that "
+        "placement and every other ordered pair of cells across gaps of up to two sites.",
+        "",
+    ]
+    return lines
+
+
 # Stick diagram sections
 
 def diagram_section(result, rules):
@@ -386,8 +432,9 @@ def template_page(rules=None):
         "",
     ]
 
-    # Explain the band-filling pfet and the shapes past the outline
+    # Explain the band-filling pfet, the shapes past the outline and the n strips near a side edge
     lines += band_filling_section(rules)
+    lines += edge_strip_section(rules)
 
     # Tabulate the technology LEF
     lines += heading("Technology LEF", "-")
@@ -445,7 +492,7 @@ def template_page(rules=None):
     lines += heading("Stick diagrams", "-")
     lines += [
         "The two densest cells of the library, the latch ecrow__dlxtp_1 and the clock gate ecrow__dlclkp_1, "
-        "are drawn below as stick diagrams in the widths that their area limits allow. The diagrams are data in "
+        "are drawn below as stick diagrams in the widths that their width limits allow. The diagrams are data in "
         "the package (ecrow.sticks), and every number on this page is computed from them and from the rule "
         "table when the page is written. If you change a diagram or the rule table, write the page again with "
         "the command in its first line. A diagram that does not fit stops the command.",
@@ -462,7 +509,8 @@ def template_page(rules=None):
     lines += [
         "The check also places the strips at the x given in the diagram, with n strips against the bottom of "
         "the n band and p strips against the top of the p band, and then checks the channel and the pins. A p "
-        "strip wider than the band fills it from its bottom, up to the band-filling top at most.",
+        "strip wider than the band fills it from its bottom, up to the band-filling top at most. An n strip near "
+        "a side edge stands against the top of the n band instead and is held to the edge offsets above.",
         "",
         "",
         "* Every gate has a poly contact pad in the gate contact row, centred on an li1 track. The pad overlaps "

@@ -24,6 +24,7 @@ SCHEMA = {
     "implants": ["nsdm_bottom", "psdm_top_tap", "psdm_bottom_tap", "nsdm_top_tap"],
     "bands": ["ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top", "pdiff_fill_top", "gate_contact_bottom",
               "edge_clearance", "contact_n_bottom", "contact_p_top"],
+    "edge_strips": ["reach", "near", "far", "window", "regrow", "hvntm_width", "hvntm_space", "joined"],
     "taps": ["max_distance", "max_pitch", "ptap_bottom", "ptap_top", "ptap_inset", "ntap_bottom", "ntap_top", "ntap_side"],
     "devices": ["nfet", "pfet", "l_min", "w_min"],
     "draw": ["licon", "licon_space", "licon_gate_space", "diff_licon_end", "diff_licon_side", "tap_licon_end",
@@ -238,6 +239,33 @@ def relations(rules):
         problems.append("a p-band end cap comes within the poly spacing of the flipped row's across VPWR")
     if 2 * (site.height - bands.pdiff_fill_top) + EPS < draw.diff_space:
         problems.append("two band-filling p strips facing across VPWR come within the diffusion spacing")
+
+    # n strips near a side edge
+    edge, site_width = rules.edge_strips, site.width
+    apart = edge.hvntm_space + 2 * edge.regrow
+    if edge.near < bands.edge_clearance - EPS:
+        problems.append(f"an edge strip {edge.near} um from the side edge lies inside the edge clearance "
+                        f"{bands.edge_clearance} um")
+    if not ascending(edge.near, edge.far):
+        problems.append(f"the far edge offset {edge.far} um does not lie past the near one {edge.near} um")
+    if not ascending(edge.joined, apart):
+        problems.append(f"n strips {edge.joined} um apart, which Magic joins, reach the {apart:.3f} um at which "
+                        "their grown hvntm stays apart")
+    if 2 * edge.far + site_width > edge.joined + EPS:
+        problems.append(f"two edge strips {edge.far} um from their edges stand {2 * edge.far + site_width:.3f} um "
+                        f"apart across one site, more than the {edge.joined} um at which Magic joins them")
+    if 2 * edge.near + 2 * site_width < apart - EPS:
+        problems.append(f"two edge strips {edge.near} um from their edges stand {2 * edge.near + 2 * site_width:.3f} um "
+                        f"apart across two sites, less than the {apart:.3f} um at which their grown hvntm stays apart")
+    if edge.near + edge.reach < apart - EPS:
+        problems.append(f"an n strip {edge.reach} um from a side edge stands {edge.near + edge.reach:.3f} um from a "
+                        f"neighbour's edge strip, less than the {apart:.3f} um at which their grown hvntm stays apart")
+    window = edge.window
+    if window < edge.hvntm_width - 2 * edge.regrow - EPS:
+        problems.append(f"edge strips that cover the {window:.3f} um edge window bridge into hvntm narrower than "
+                        f"the hvntm width {edge.hvntm_width} um")
+    if window > rules.devices.w_min + EPS:
+        problems.append(f"a least-width n strip of {rules.devices.w_min} um cannot cover the {window:.3f} um edge window")
 
     # Taps
     taps = rules.taps

@@ -469,13 +469,32 @@ def _check_sizes(diagram, rules, problems):
                 problems.append(f"{label}: {token_of(element)} is off the {grid} um grid")
 
 
+def edge_problems(rules, width, strips):
+    """Broken edge-window rules of the n strips (name, (x0, y0, x1, y1)) of a cell width nm wide, lengths in nm."""
+    edge, top = rules.edge_strips, nm(rules.bands.ndiff_top)
+    reach, offsets = nm(edge.reach), (nm(edge.near), nm(edge.far))
+    problems = []
+    for name, (x0, y0, x1, y1) in strips:
+        near = [(side, gap) for side, gap in (("left", x0), ("right", width - x1)) if gap < reach]
+        for side, gap in near:
+            if gap not in offsets:
+                problems.append(f"n strip {name} lies {um(gap):.3f} um from the {side} edge, within {edge.reach} um "
+                                f"but neither {edge.near} nor {edge.far} um from it")
+        if near and (y0 > top - nm(edge.window) or y1 < top):
+            problems.append(f"n strip {name} near the {near[0][0]} edge covers y = {um(y0):.3f} to {um(y1):.3f} um, "
+                            f"not the edge window y = {um(top - nm(edge.window)):.3f} to {um(top):.3f} um")
+    return problems
+
+
 def _place(diagram, rules, width, problems):
     """Strips at their x, n strips against the bottom of the n band and p strips against the top of the p band.
 
-    A p strip taller than the band fills it from the band's bottom, up to the band-filling top at most.
+    An n strip within the edge reach of a side edge stands against the top of the n band instead, so that it covers
+    the edge window. A p strip taller than the band fills it from the band's bottom, up to the band-filling top at
+    most.
     """
     bands = rules.bands
-    edge = nm(bands.edge_clearance)
+    edge, reach = nm(bands.edge_clearance), nm(rules.edge_strips.reach)
     placed = []
     for band in BANDS:
         cursor = edge
@@ -483,13 +502,16 @@ def _place(diagram, rules, width, problems):
             x0 = cursor if strip.at is None else nm(strip.at)
             if x0 < cursor:
                 problems.append(f"strip '{strip.text}' starts at {um(x0):.3f} um, left of {um(cursor):.3f} um")
-            if band == "n":
+            x1 = x0 + strip_width(rules, strip)
+            if band == "n" and (x0 < reach or width - x1 < reach):
+                y0, y1 = nm(bands.ndiff_top) - nm(strip.w), nm(bands.ndiff_top)
+            elif band == "n":
                 y0, y1 = nm(bands.ndiff_bottom), nm(bands.ndiff_bottom) + nm(strip.w)
             elif nm(strip.w) > nm(bands.pdiff_top) - nm(bands.pdiff_bottom):
                 y0, y1 = nm(bands.pdiff_bottom), nm(bands.pdiff_bottom) + nm(strip.w)
             else:
                 y0, y1 = nm(bands.pdiff_top) - nm(strip.w), nm(bands.pdiff_top)
-            item = Placed(strip, x0, x0 + strip_width(rules, strip), y0, y1, spans(rules, strip, x0))
+            item = Placed(strip, x0, x1, y0, y1, spans(rules, strip, x0))
             placed.append(item)
             cursor = item.x1 + nm(rules.draw.diff_space)
         ends = [item.x1 for item in placed if item.strip.band == band]
@@ -581,8 +603,11 @@ def measure(diagram, rules=None):
             problems.append(f"{band} band needs {um(band_sums[band]):.3f} um, more than the "
                             f"{um(available):.3f} um inside the edge clearance of {diagram.sites} sites")
 
-    # Place the strips and collect their gates, contacts and series nodes
+    # Place the strips, hold those near a side edge to the edge window, and collect their gates, contacts and series
+    # nodes
     placed = _place(diagram, rules, width, problems)
+    problems += edge_problems(rules, width, [(f"'{item.strip.text}'", (item.x0, item.y0, item.x1, item.y1))
+                                             for item in placed if item.strip.band == "n"])
     gates, contacts, series = {}, {band: [] for band in BANDS}, []
     for item in placed:
         band = item.strip.band
@@ -751,12 +776,17 @@ def measure(diagram, rules=None):
         bottom, top = diagram.extents.get(pin, (rules.pins.bottom, rules.pins.top))
         bars[pin] = (x - half_bar, nm(bottom), x + half_bar, nm(top))
         li1.append((pin, f"pin {pin}", bars[pin]))
+    # A crossing runs on into the straps of its own net below and above it, as the cell draws it
+    straps_of = [(net, box) for net, name, box in li1 if " contact " in name]
     for net, track in diagram.crossings.items():
         if not 0 <= track < diagram.sites:
             problems.append(f"crossing {net} lies on track {track}, outside the cell")
         x = track_x(rules, track)
-        li1.append((net, f"crossing {net}",
-                    (x - half_bar, nm(bands.ndiff_top), x + half_bar, nm(bands.pdiff_bottom))))
+        low, high = nm(bands.ndiff_top), nm(bands.pdiff_bottom)
+        for strap_net, box in straps_of:
+            if strap_net == net and overlap(box[0], box[2], x - half_bar, x + half_bar) > 0:
+                low, high = min(low, box[3]), max(high, box[1])
+        li1.append((net, f"crossing {net}", (x - half_bar, low, x + half_bar, high)))
     for name_a, name_b, gap in clashes(li1, nm(draw.li1_space)):
         problems.append(f"li1 of {name_a} is {um(gap):.3f} um from {name_b}, less than {draw.li1_space} um")
     for name_a, name_b, gap in notches(li1, nm(draw.li1_space)):
@@ -960,6 +990,9 @@ DLXTP_1 = {
     "bridges": [{"net": "GP", "tracks": [7, 9]}, {"net": "M", "tracks": [12, 15]}],
 }
 
+# The CLK inverter holds the left edge window, because the latch's n strip at the top of the band would bring its
+# end caps within the poly spacing of the MP3 and MP4 pads. CLKN runs in met1 over the CLK pin, and CLK passes
+# above the short GATE pin.
 DLCLKP_1 = {
     "name": "ecrow__dlclkp_1",
     "sites": 21,
@@ -968,34 +1001,35 @@ DLCLKP_1 = {
              "CLKN from CLK. The AND of CLK and EN is a NAND that drives GN and an inverter that drives GCLK "
              "from GN, so GCLK is CLK while the latched enable is high.",
     "strips": [
-        {"band": "n", "w": 0.42, "at": 0.68,
+        {"band": "n", "w": 0.42, "at": 0.15, "sticks": "[CLKN] MN1:CLK [VGND]"},
+        {"band": "p", "w": 0.64, "at": 0.15, "sticks": "[CLKN] MP1:CLK [VPWR]"},
+        {"band": "n", "w": 0.42, "at": 2.12,
          "sticks": "[VGND] MN2:GATE (n1) MN3:CLKN [M] MN5:EN (n2) MN4:CLK [VGND] MN6:M [EN]"},
-        {"band": "p", "w": 0.64, "at": 0.43,
+        {"band": "p", "w": 0.64, "at": 1.87,
          "sticks": "[VPWR] MP2:GATE (p1) MP3:CLK [M] MP5:EN (p2) MP4:CLKN [VPWR] MP6:M [EN]"},
-        {"band": "n", "w": 0.42, "at": 5.03, "sticks": "[CLKN] MN1:CLK [VGND]"},
-        {"band": "p", "w": 0.64, "at": 5.03, "sticks": "[CLKN] MP1:CLK [VPWR]"},
-        {"band": "n", "w": 0.75, "at": 6.44, "sticks": "[GN] MN9:EN (n3) MN8:CLK [VGND] MN10:GN [GCLK]"},
-        {"band": "p", "w": 1.1, "at": 6.40, "sticks": "[VPWR] MP9:EN [GN] MP8:CLK [VPWR] MP10:GN [GCLK]"},
+        {"band": "n", "w": 0.75, "at": 6.47, "sticks": "[GN] MN9:EN (n3) MN8:CLK [VGND] MN10:GN [GCLK]"},
+        {"band": "p", "w": 1.1, "at": 6.43, "sticks": "[VPWR] MP9:EN [GN] MP8:CLK [VPWR] MP10:GN [GCLK]"},
     ],
     "pads": [
-        {"gates": "MN2 MP2", "track": 2},
-        {"gates": "MP3", "track": 3},
-        {"gates": "MN3", "track": 4},
-        {"gates": "MN5 MP5", "track": 5},
-        {"gates": "MP4", "track": 6},
-        {"gates": "MN4", "track": 7},
-        {"gates": "MN6 MP6", "track": 8},
-        {"gates": "MN1 MP1", "track": 11},
+        {"gates": "MN1 MP1", "track": 1},
+        {"gates": "MN2 MP2", "track": 5},
+        {"gates": "MP3", "track": 6},
+        {"gates": "MN3", "track": 7},
+        {"gates": "MN5 MP5", "track": 8},
+        {"gates": "MP4", "track": 9},
+        {"gates": "MN4", "track": 10},
+        {"gates": "MN6 MP6", "track": 11},
         {"gates": "MN9 MP9", "track": 14},
         {"gates": "MN8 MP8", "track": 16},
         {"gates": "MN10 MP10", "track": 17},
     ],
     "pins": {
-        "GATE": {"direction": "input", "track": 2},
-        "CLK": {"direction": "input", "track": 3},
+        "CLK": {"direction": "input", "track": 1},
+        "GATE": {"direction": "input", "track": 5, "bottom": 1.085, "top": 2.6},
         "GCLK": {"direction": "output", "track": 18},
     },
-    "crossings": {"CLKN": 4, "EN": 5, "M": 8, "GN": 17},
+    "crossings": {"CLKN": 0, "EN": 8, "M": 11, "GN": 17},
+    "met1": ["CLKN"],
 }
 
 DIAGRAMS = [DLXTP_1, DLCLKP_1]

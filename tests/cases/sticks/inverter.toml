@@ -6,6 +6,7 @@ about = "Y = !A"
 [[strips]]
 band = "n"
 w = 0.42
+at = 0.185
 sticks = "[VGND] MN1:A [Y]"
 
 [[strips]]
