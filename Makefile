@@ -26,7 +26,7 @@ venv: $(VENV)/.installed
 primitives: venv
 	$(TIMED) primitives $(PYTHON) -m ecrow.primitives --out $(BUILD)
 
-# Draw every cell, then write GDS, .mag, LEF and the corner array
+# Draw every cell, then write GDS, .mag, LEF and the corner, edge and gap arrays
 cells: primitives
 	$(TIMED) cells $(PYTHON) -m ecrow.build --out $(BUILD)
 	$(TIMED) lef $(PYTHON) -m ecrow.lef --gds $(BUILD)/gds --out $(BUILD)/lef
@@ -37,8 +37,11 @@ tech: venv
 	$(TIMED) tech $(PYTHON) -m ecrow.techlef --out $(BUILD)/tech/ecrow.tlef
 
 # Extract the netlists that characterisation and signoff simulate
+# Only the row cells are named: the arrays take most of an extraction, and nothing here simulates them.
+ROW_CELLS = $(shell $(PYTHON) -c 'from ecrow import cells; print(" ".join(cells.NAMES))')
+
 extract: cells
-	$(TIMED) extract signoff extract signoff/ecrow.toml
+	$(TIMED) extract signoff extract signoff/ecrow.toml $(ROW_CELLS)
 
 # Characterise every cell at both corners on the extracted netlists
 # JOBS caps the ngspice processes that run at once (default: the cores this make may use).

@@ -8,13 +8,13 @@ The array is drawn by ``ecrow.corners`` from the cell list of the package, so it
 Tiles
 -----
 
-A tile holds two cells in neighbouring rows, placed so that a side edge of one meets a side edge of the other on their shared rail. Each ordered pair of cells is placed in these ways:
+A tile holds two cells in neighbouring rows, placed so that a side edge of one meets a side edge of the other on their shared rail, or stands one site from it. Each ordered pair of cells is placed in these ways:
 
 ===========  ==================================================================================================
 Item         Values
 ===========  ==================================================================================================
 Shared rail  VPWR (an upright row below a flipped row), VGND (a flipped row below an upright row)
-Offset       left edges together, right edges together, the upper cell just after the lower one, or just before it
+Offset       left edges together, right edges together, the upper cell just after or just before the lower one, or one site after or before it
 Orientation  each cell as drawn or mirrored in x, so N or FN in an upright row and FS or S in a flipped row
 ===========  ==================================================================================================
 
@@ -25,7 +25,7 @@ Array
 
 Tiles of one rail are laid side by side in a band of two rows, 24 tiles a band. Rows alternate upright and flipped from the bottom, VPWR and VGND bands alternate, and a row of fill and taps lies between two bands. Every row is filled end to end and holds tap cells no more than 49 sites (23.52 um) apart, within the 28 um tap pitch of the template. The rail labels in the top cell name every rail VGND or VPWR, and the configuration marks both nets as joined, because the rails of different rows are joined only at the level above.
 
-With the six cells drawn so far, the latch included (``make all`` in the working tree of commit 738bdff), the array holds 1088 tiles in 137 rows, 335.04 um by 557.59 um.
+The last two offsets place diagonal neighbours across the one-site gap that the placer leaves between cells. They are placed for the cells other than fill only, because a fill cell one site away stands where every tile has fill already. With the six cells drawn so far, the array holds 1344 tiles in 167 rows, 388.80 um by 679.69 um, as ``python -m ecrow.corners`` prints it.
 
 Edge array
 ----------
@@ -33,6 +33,39 @@ Edge array
 The edge array ``ecrow_edges`` holds the placements that the corner array leaves out at the edges of a block. It has four rows. The bottom row is flipped and the top row upright, so VPWR runs along both outer edges, as it does in a block whose bottom row is flipped and whose top row is upright. Each outer row holds every row cell as drawn and mirrored, so that every cell's nwell and hvi reach past the array's outline with nothing beyond them. The two middle rows meet at VPWR with three pairs of ``ecrow__inv_1`` on the same sites (both as drawn, both mirrored, one of each), so their band-filling pfets face each other with the gates at the same x and the end caps 0.21 um apart.
 
 ``make`` writes it beside the corner array, and ``signoff/ecrow.toml`` lists it as a second ``[[cell]]`` with ``row = false``. The fault ``nwell_stops_at_vpwr`` draws the nwell and hvi of every cell only up to the VPWR edge, and signoff's faults check requires the drc check to fail on it. In a trial run of that fault, Magic's diff/tap.17 flagged every row cell in signoff's placement between taps and 32 places along the outer edges of the edge array, while the corner array, whose outer edges are VGND, stayed clean.
+
+Gap array
+---------
+
+The gap array ``ecrow_gaps`` places the row cells side by side in one row with the short gaps of fill that OpenROAD's filler placement leaves between cells. Each case stands between tap cells and is made of a tap cell, the left cell, the gap's ``ecrow__fill_1`` cells, the right cell and a tap cell. Every ordered pair of row cells other than the fill cells is placed, a cell beside itself included, in these ways:
+
+===========  ==============================================================================================
+Item         Values
+===========  ==============================================================================================
+Row          upright or flipped
+Orientation  each cell as drawn or mirrored in x, so N or FN in an upright row and FS or S in a flipped row
+Gap          0, 1 or 2 sites of ``ecrow__fill_1``
+===========  ==============================================================================================
+
+Both left-right orders of a pair are placed, because the hvntm that Magic regrows from the drawn layers is not mirror-symmetric and a pair can pass in one order and fail in the other. Neighbouring cases in a row share the tap cell between them. Upright cases are placed in the even rows and flipped cases in the odd rows, the flipped ones in the reverse order so that the cells facing each other across a rail differ. The number of rows is chosen to make the array roughly square. Rows alternate upright and flipped from the bottom and share their rails as in a block, and every row is run to the array's end with fill and taps as in the corner array. Tap cells stand no more than 38 sites (18.24 um) apart, which is a tap cell, two latches and a gap of two sites.
+
+With n row cells other than fill the array holds 24 n² cases. With the four cells drawn so far (``ecrow__inv_1``, ``ecrow__conb_1``, ``ecrow__dlxtp_1`` and ``ecrow__tap_1``) it holds 384 cases in 28 rows (14 upright and 14 flipped) of 245 sites, 117.60 um by 113.96 um, as ``python -m ecrow.corners`` prints it. In the array's ``pairs`` list each case is a ``Gap`` record with the placements of its two cells, so you can find where a case landed.
+
+A legal placement in a flipped row failed Magic's DRC while every library check passed:
+
+====  ==================  ===========
+Site  Cell                Orientation
+====  ==================  ===========
+0     ``ecrow__tap_1``    FS
+2     ``ecrow__dlxtp_1``  S
+19    ``ecrow__fill_1``   FS
+20    ``ecrow__inv_1``    FS
+23    ``ecrow__tap_1``    FS
+====  ==================  ===========
+
+This placement is one of the array's cases (flipped row, latch mirrored, one site of gap, inverter as drawn) rather than a test cell of its own, and ``test_gap_array_holds_the_flipped_latch_inverter_placement`` fails if it drops out of the array.
+
+``make`` writes the array beside the other two, and ``signoff/ecrow.toml`` lists it as a third ``[[cell]]`` with ``row = false`` and both rails joined, as for the edge array. The fault ``latch_edge_strip_low`` draws the latch's first n strip on the bottom of the n band again, where it was before the edge window of the template page, and signoff's faults check requires the drc check to fail on the gap array.
 
 Results
 -------
@@ -49,4 +82,4 @@ The second row is kept as the fault ``tap_nsdm_at_vpwr`` in ``signoff/ecrow.toml
 Limits
 ------
 
-The array places the pairs only at the offsets where their side edges meet. Partial overlaps at other site offsets across a rail are not in the array. Across a rail the template keeps every cell alike (the rail stripes, psdm along VPWR, hvntm, the end caps 0.105 um from the edge and the contact lines), and signoff's abutment check samples cells above one another. Only the pairs of the array itself are judged in full. The review of the template repair (`design_review.rst <design_review.rst>`_) placed tap cells, fill and the inverter in stacked rows at every offset from -3 to +3 sites and in random arrays, and found no violation in either deck. Those placements are not part of CI.
+The array places the pairs only at the offsets where their side edges meet or stand one site apart. Partial overlaps at other site offsets across a rail are not in the array. Across a rail the template keeps every cell alike (the rail stripes, psdm along VPWR, hvntm, the end caps 0.105 um from the edge and the contact lines), and signoff's abutment check samples cells above one another. Only the pairs of the array itself are judged in full. The review of the template repair (`design_review.rst <design_review.rst>`_) placed tap cells, fill and the inverter in stacked rows at every offset from -3 to +3 sites and in random arrays, and found no violation in either deck. Those placements are not part of CI.

@@ -40,6 +40,8 @@ def test_every_pair_meets_across_both_rails_in_all_orientations():
     for rail, lower, upper in itertools.product(("VPWR", "VGND"), cells.NAMES, cells.NAMES):
         wide, other = SITES[lower], SITES[upper]
         steps = {0, wide - other, wide, -other}
+        if lower not in corners.FILLS and upper not in corners.FILLS:
+            steps |= {wide + 1, -other - 1}
         wanted = set(itertools.product(steps, (False, True), (False, True)))
         assert found[(rail, lower, upper)] == wanted, (rail, lower, upper)
     print(f"{len(found)} ordered pairs over both rails, each at its corner offsets in four orientations")
@@ -51,6 +53,8 @@ def test_offsets_put_side_edges_together():
     assert corners.shift("right", 2, 3) == -1
     assert corners.shift("after", 3, 2) == 3
     assert corners.shift("before", 3, 2) == -2
+    assert corners.shift("after_gap", 3, 2) == 4
+    assert corners.shift("before_gap", 3, 2) == -3
 
 
 def test_tile_pairs_land_on_their_corner(array):
@@ -75,10 +79,10 @@ def test_tile_pairs_have_fill_beside_them(array):
 
 # Rows
 
-@pytest.fixture(scope="module", params=["corners", "edges"])
+@pytest.fixture(scope="module", params=["corners", "edges", "gaps"])
 def either(request):
-    """The corner array and the edge array in turn."""
-    built = corners.plan() if request.param == "corners" else corners.edge_plan()
+    """The corner, edge and gap arrays in turn."""
+    built = {"corners": corners.plan, "edges": corners.edge_plan, "gaps": corners.gap_plan}[request.param]()
     print(f"{request.param} array: {built.rows} rows, {built.length} sites")
     return built
 
@@ -263,3 +267,77 @@ def test_edge_array_faces_band_filling_gates_across_vpwr(edges, edges_flat):
         if tile.lower_flipped == tile.upper_flipped:
             assert caps["below"][0] == caps["above"][0]
         assert gap == round(RULES.draw.poly_space * 1000)
+
+
+# Gap array
+
+@pytest.fixture(scope="module")
+def gaps():
+    built = corners.gap_plan()
+    print(f"gap array: {len(built.pairs)} cases, {built.rows} rows, {built.length} sites")
+    return built
+
+
+def test_gap_array_holds_every_ordered_pair_once(gaps):
+    names = [name for name in cells.NAMES if name not in corners.FILLS]
+    flips = (False, True)
+    wanted = {corners.Gap(left, right, left_flipped, right_flipped, flipped_row, sites)
+              for left, right in itertools.product(names, repeat=2)
+              for left_flipped, right_flipped, flipped_row in itertools.product(flips, repeat=3)
+              for sites in corners.GAP_SITES}
+    found = [case for case, _, _ in gaps.pairs]
+    assert len(wanted) == len(names) ** 2 * 4 * 2 * len(corners.GAP_SITES)
+    assert len(found) == len(wanted)
+    assert set(found) == wanted
+    print(f"{len(names) ** 2} ordered pairs of {len(names)} cells, {len(found)} cases")
+
+
+def test_gap_cases_stand_between_taps(gaps):
+    rows = rows_of(gaps.places)
+    for case, left, right in gaps.pairs:
+        assert (left.cell, right.cell) == (case.left, case.right)
+        assert left.row == right.row and left.row % 2 == int(case.flipped_row)
+        kinds = ("FS", "S") if case.flipped_row else ("N", "FN")
+        assert corners.orientation(left.row, left.flipped) == kinds[case.left_flipped]
+        assert corners.orientation(right.row, right.flipped) == kinds[case.right_flipped]
+
+        # Check the row from the tap before A to the tap after B
+        row = rows[left.row]
+        index = row.index(left)
+        run = row[index - 1:index + case.sites + 3]
+        assert [place.cell for place in run] == ([corners.TAP, case.left] + [corners.GAP_FILL] * case.sites
+                                                 + [case.right, corners.TAP]), case
+        assert run[-2] == right
+    print(f"{len(gaps.pairs)} cases between taps, in their orientations")
+
+
+def test_gap_array_holds_the_flipped_latch_inverter_placement(gaps):
+    case = corners.Gap("ecrow__dlxtp_1", "ecrow__inv_1", True, False, True, 1)
+    (left, right), = [(left, right) for found, left, right in gaps.pairs if found == case]
+    row = rows_of(gaps.places)[left.row]
+    index = row.index(left)
+    start = row[index - 1].site
+    placed = [(place.cell, corners.orientation(place.row, place.flipped), place.site - start)
+              for place in row[index - 1:index + 4]]
+    print(placed)
+    assert placed == [("ecrow__tap_1", "FS", 0), ("ecrow__dlxtp_1", "S", 2), ("ecrow__fill_1", "FS", 19),
+                      ("ecrow__inv_1", "FS", 20), ("ecrow__tap_1", "FS", 23)]
+    assert row[index + 2] == right
+
+
+def test_gap_array_gds_labels_every_rail(tmp_path):
+    array = corners.gap_plan(["ecrow__tap_1"], (1,))
+    path = corners.write_gds(array, tmp_path / "gaps.gds", corners.GAPS)
+    top, = [cell for cell in gdstk.read_gds(str(path)).top_level()]
+    assert top.name == corners.GAPS
+    found = sorted((round(label.origin[1] * 1000), label.text) for label in top.labels)
+    assert found == [(edge * HEIGHT_NM, "VGND" if edge % 2 == 0 else "VPWR") for edge in range(array.rows + 1)]
+    print(f"{array.rows} rows, rails {[text for _, text in found]}")
+
+
+@pytest.mark.parametrize("names, sites", [([], (0, 1, 2)), (list(corners.FILLS), (0,)), (None, (3,)), (None, (-1,))])
+def test_gap_plan_without_cells_or_with_an_unknown_gap_fails(names, sites):
+    with pytest.raises(ValueError) as error:
+        corners.gap_plan(names, sites)
+    print(error.value)
+    assert "\n" not in str(error.value)

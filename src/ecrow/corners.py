@@ -14,28 +14,43 @@ from ecrow import rules as table
 
 NAME = "ecrow_corners"
 EDGES = "ecrow_edges"
+GAPS = "ecrow_gaps"
 BAND_FILLING = "ecrow__inv_1"
 TAP = "ecrow__tap_1"
 FILLS = ("ecrow__fill_2", "ecrow__fill_1")
+GAP_FILL = "ecrow__fill_1"
+GAP_SITES = (0, 1, 2)
 MARGIN = 2
 TILES_PER_BAND = 24
 SPACER_TAP_PITCH = 48
 SCHEMATICS = Path(__file__).resolve().parents[2] / "cells"
 
 # Side edges that meet on the shared rail: both left edges, both right edges, or the upper cell just after
-# or just before the lower one
-OFFSETS = ("left", "right", "after", "before")
+# or just before the lower one; and the diagonal neighbours across a one-site gap
+OFFSETS = ("left", "right", "after", "before", "after_gap", "before_gap")
+GAP_OFFSETS = ("after_gap", "before_gap")
 
 
 @dataclass(frozen=True)
 class Tile:
-    """Two cells in neighbouring rows of a band, whose side edges meet on their shared rail."""
+    """Two cells in neighbouring rows of a band, whose side edges meet on their shared rail or stand one site apart."""
     lower: str
     upper: str
     lower_flipped: bool
     upper_flipped: bool
     offset: str
     rail: str
+
+
+@dataclass(frozen=True)
+class Gap:
+    """Two cells side by side in one row, with a gap of sites of fill_1 between them."""
+    left: str
+    right: str
+    left_flipped: bool
+    right_flipped: bool
+    flipped_row: bool
+    sites: int
 
 
 @dataclass(frozen=True)
@@ -53,7 +68,8 @@ def widths():
 
 def shift(offset, lower, upper):
     """Sites from the lower cell's left edge to the upper cell's left edge."""
-    return {"left": 0, "right": lower - upper, "after": lower, "before": -upper}[offset]
+    return {"left": 0, "right": lower - upper, "after": lower, "before": -upper, "after_gap": lower + 1,
+            "before_gap": -upper - 1}[offset]
 
 
 def tiles(names=None):
@@ -65,6 +81,9 @@ def tiles(names=None):
         for lower, upper in itertools.product(names, repeat=2):
             seen = set()
             for offset in OFFSETS:
+                # A fill cell one site away stands where every tile has fill already, so the gap offsets skip it.
+                if offset in GAP_OFFSETS and (lower in FILLS or upper in FILLS):
+                    continue
                 step = shift(offset, sites[lower], sites[upper])
                 if step in seen:
                     continue
@@ -204,6 +223,76 @@ def edge_plan():
     return Array(places, len(runs), length, pairs, flipped_first=True)
 
 
+def gaps(names=None, sites=GAP_SITES):
+    """Every ordered pair of row cells other than fill in all four orientation pairs, both row kinds and each gap."""
+    names = [name for name in (cells.NAMES if names is None else names) if name not in FILLS]
+    if not names:
+        raise ValueError("a gap array needs at least one row cell other than fill")
+    unknown = [name for name in names if name not in cells.NAMES]
+    if unknown:
+        raise ValueError(f"unknown cells {', '.join(unknown)}: the row cells are {', '.join(cells.NAMES)}")
+    odd = [gap for gap in sites if gap not in GAP_SITES]
+    if odd:
+        known = ", ".join(map(str, GAP_SITES[:-1])) + f" and {GAP_SITES[-1]}"
+        raise ValueError(f"unknown gap of {odd[0]} sites: the gaps are {known} sites")
+    out = []
+    for flipped_row in (False, True):
+        for left, right in itertools.product(names, repeat=2):
+            for left_flipped, right_flipped in itertools.product((False, True), repeat=2):
+                for gap in sites:
+                    out.append(Gap(left, right, left_flipped, right_flipped, flipped_row, gap))
+    return out
+
+
+def gap_plan(names=None, sites=GAP_SITES, rows=None):
+    """Placements of the gap array: upright cases in the even rows and flipped cases in the odd rows.
+
+    Each case is a tap cell, the left cell, the gap's fill_1 cells and the right cell, and the tap of the next
+    case closes it. Without rows, the number of rows of each kind is chosen to make the array roughly square.
+    """
+    case_list = gaps(names, sites)
+    width = widths()
+    tap = width[TAP]
+    site = table.load().site
+
+    def span(case):
+        return tap + width[case.left] + case.sites + width[case.right]
+
+    # Choose the rows of each kind for a square outline
+    # The flipped cases run in the reverse order, so that the cells facing each other across a rail differ.
+    kinds = {flipped: [case for case in case_list if case.flipped_row == flipped] for flipped in (False, True)}
+    kinds[True].reverse()
+    total = max(sum(span(case) for case in chosen) for chosen in kinds.values())
+    if rows is None:
+        rows = max(1, round(math.sqrt(total * site.width / (2 * site.height))))
+    if rows < 1:
+        raise ValueError(f"a gap array needs at least one row of each kind, not {rows}")
+
+    # Lay out each kind's cases in turn, splitting them over its rows by running length
+    places, pairs = [], []
+    ends = {row: 0 for row in range(2 * rows)}
+    for flipped_row, chosen in kinds.items():
+        before = 0
+        for case in chosen:
+            row = 2 * min(rows - 1, before * rows // total) + int(flipped_row)
+            before += span(case)
+            start = ends[row]
+            left = Place(case.left, row, start + tap, case.left_flipped)
+            right = Place(case.right, row, left.site + width[case.left] + case.sites, case.right_flipped)
+            places.append(Place(TAP, row, start))
+            places.append(left)
+            places += [Place(GAP_FILL, row, left.site + width[case.left] + index) for index in range(case.sites)]
+            places.append(right)
+            pairs.append((case, left, right))
+            ends[row] = right.site + width[case.right]
+
+    # Close the last case of every row with a tap and run the row to the array's end
+    length = max(ends.values()) + tap
+    for row, end in ends.items():
+        places += tapped_fill(row, end, length)
+    return Array(places, len(ends), length, pairs)
+
+
 def orientation(row, flipped):
     """DEF orientation of a cell in a row: rows alternate N and FS, and a flipped cell is mirrored in x."""
     if row % 2 == 0:
@@ -277,13 +366,13 @@ def write_cdl(array, path, name=NAME):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the corner array and the edge array of the row cells as GDS and CDL")
+    parser = argparse.ArgumentParser(description="Write the corner, edge and gap arrays of the row cells as GDS and CDL")
     parser.add_argument("--out", default="build/corners", help="output folder")
     args = parser.parse_args(argv)
     out = Path(args.out)
     site = table.load().site
-    for name, array in ((NAME, plan()), (EDGES, edge_plan())):
-        print(f"{name}: {len(array.pairs)} tiles of {len(cells.NAMES)} cells, {array.rows} rows, "
+    for name, array, kind in ((NAME, plan(), "tiles"), (EDGES, edge_plan(), "tiles"), (GAPS, gap_plan(), "cases")):
+        print(f"{name}: {len(array.pairs)} {kind} of {len(cells.NAMES)} cells, {array.rows} rows, "
               f"{array.length * site.width:.2f} by {array.rows * site.height:.2f} um")
         print(f"{name}: {write_gds(array, out / (name + '.gds'), name)}")
         print(f"{name}: {write_cdl(array, out / (name + '.cdl'), name)}")

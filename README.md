@@ -6,7 +6,7 @@ ecrow is a thick-oxide standard-cell library for SKY130. It is a Python package 
 
 | Command | What it does |
 |---|---|
-| `make` | sets up `.venv`, draws the device test cells and every row cell (`build/gds`, `build/mag`, `build/lef`) and the corner and edge arrays (`build/corners`), writes the technology LEF (`build/tech`) and the extracted netlists (`build/extracted`), characterises every cell at both corners (`build/lib`), writes the Verilog views (`build/verilog`), and places and routes the example block (`build/block`) |
+| `make` | sets up `.venv`, draws the device test cells and every row cell (`build/gds`, `build/mag`, `build/lef`) and the corner, edge and gap arrays (`build/corners`), writes the technology LEF (`build/tech`) and the extracted netlists of the row cells (`build/extracted`), characterises every cell at both corners (`build/lib`), writes the Verilog views (`build/verilog`), and places and routes the example block (`build/block`) |
 | `make check` | does the same, then runs the unit tests, the abstract checks `ecrow.lefcheck` and `ecrow.access` on `lef/`, `signoff run signoff/primitives.toml` on the GDS and again with `-D view=mag`, and `signoff run signoff/ecrow.toml` |
 | `make bench-inv_1` | does what `make` does, then measures the rise and fall delays of `ecrow__inv_1` on its extracted and its schematic netlist (`build/bench/inv_1`) |
 
@@ -57,7 +57,7 @@ Every cell has VPWR and VGND on met1 rails. The latch joins its inner clock net 
 
 The package's devices (`nfet`, `pfet`, `ntap`, `ptap`, `guard_ring` and `via_stack`) are laygo2 templates that you can place from Python, and `doc/devices.rst` describes them. Each has a tapped test cell and a three by two array in `src/ecrow/primitives.py`, with hand-written schematics in `primitives/`. `signoff/primitives.toml` judges them once with the GDS as layout and once with the .mag that Magic wrote from it, and its bench `benches/primitives_drive.sp` compares each test cell's drive current with the kit's model of the same size at three corners.
 
-The corner array `ecrow_corners` places every cell against every cell across both shared rails, with their side edges meeting at the rail, in all four pairs of orientations. The edge array `ecrow_edges` puts every cell in a flipped bottom row and an upright top row, so VPWR runs along both outer edges, and faces two band-filling pfets across VPWR. Both are signed off with the cells, and `doc/corners.rst` describes them.
+The corner array `ecrow_corners` places every cell against every cell across both shared rails, with their side edges meeting at the rail, in all four pairs of orientations. The edge array `ecrow_edges` puts every cell in a flipped bottom row and an upright top row, so VPWR runs along both outer edges, and faces two band-filling pfets across VPWR. The gap array `ecrow_gaps` places every ordered pair of cells other than fill side by side between taps, in all four pairs of orientations, in upright and flipped rows, with 0, 1 and 2 sites of `ecrow__fill_1` between them, because the placer leaves one-site gaps. All three are signed off with the cells, and `doc/corners.rst` describes them.
 
 The GDS is the sign-off view of a row cell. The .mag view is the layout as Magic reads it, for viewing and editing in Magic. When Magic writes it out again, it grows the implants, hvi and hvntm back around each device, in place of the full-width stripes that let cells abut, so a row built from the .mag views fails the hvi, hvntm and implant spacing rules. A signoff run that judged the .mag views in place of the GDS failed its abutment and drc checks on exactly these rules.
 
@@ -68,7 +68,7 @@ LEF has no TIEHILO class: the LEF/DEF reference allows only TIEHIGH and TIELOW u
 | Path | Content |
 |---|---|
 | `src/ecrow/rules.toml` | the template's rule table, with the routing layers and vias of the technology LEF |
-| `src/ecrow/` | rule reader, devices and their test cells, row frame, GDS, LEF and technology LEF writers, the abstract checks, corner array, block netlist, characteriser and Verilog writer |
+| `src/ecrow/` | rule reader, devices and their test cells, row frame, GDS, LEF and technology LEF writers, the abstract checks, corner, edge and gap arrays, block netlist, characteriser and Verilog writer |
 | `src/ecrow/cells/` | the layout source of each cell |
 | `cells/NAME/NAME.cdl` | hand-written schematics |
 | `cells/NAME/NAME.behaviour.v` | hand-written Verilog behaviour, without delays |
