@@ -1,7 +1,7 @@
 Design review
 =============
 
-ecrow's plan went through a design review before any layout was drawn, and a second review of the clock gate, the latches and the abstracts followed. After the first row cells landed, three faults of the template were found and repaired, and the repair was reviewed twice. The device templates of Release 1 were reviewed before they landed. Each finding was raised with a case that fails. The tables below give each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where that test belongs to later work, the entry says "not built yet", and the item has a row in ``signoff/pending`` until it is built.
+ecrow's plan went through a design review before any layout was drawn, and a second review of the clock gate, the latches and the abstracts followed. After the first row cells landed, three faults of the template were found and repaired, and the repair was reviewed twice. The device templates of Release 1 were reviewed before they landed, and so were the latch layout and the one-site gap rule. Each finding was raised with a case that fails. The tables below give each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where that test belongs to later work, the entry says "not built yet", and the item has a row in ``signoff/pending`` until it is built.
 
 First review
 ------------
@@ -341,3 +341,53 @@ The latch ``ecrow__dlxtp_1`` is drawn from its stick diagram, and the stick mode
      - signoff's drc and lvs on the cell and the arrays.
 
 The cases that held were: the p strip of the latch core at 0.84 um and 0.845 um and its n strip at 0.545 um and 0.55 um, where the model and both decks agree on the jog limit; band-filling strips beside jogs at 1.105 um, 1.11 um and 1.40 um, and a pfet jogged beside the band-filling output pfet, all refused by the model and flagged by the decks; a bridge across another net's pad, refused by the model (both decks are clean there, so only LVS would see the short); bridges and jog bars at exactly the poly spacing, clean; and the widened neck at n widths 0.900 to 0.910 um and p widths 1.195 to 1.205 um, where model and drawing agree. The reviewer found the widened neck conservative: a narrow neck is clean at a 0.045 um gap unless a bridge or an overhanging pad faces the end cap. The reviewer did not run pex, the block flow, characterisation or whole signoff on a changed diagram.
+
+Review of the one-site gap rule
+-------------------------------
+
+A random placement of the landed cells met a legal placement that failed Magic's full deck: in a flipped row, ``ecrow__dlxtp_1`` mirrored, one ``ecrow__fill_1`` and then ``ecrow__inv_1`` gave two hvntm.1 errors, while the KLayout deck and every check of the library passed. The plan's first fix (an edge window for n strips near a side edge) went to a reviewer, whose findings 1 to 3 below shaped the rule that the template page now states under "n strips near a side edge". Before the change landed, a second, fresh reviewer who had the requirements and the change built cases in a copy of the working tree and ran them through signoff's drc (the KLayout deck and Magic's full rules).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two n strips of neighbouring cells exactly 1.065 um apart fail hvntm.2 in Magic whatever their overlap, because the regrown shapes are 0.695 um apart. Two inverters placed that far apart fail, and so do legal cases of the first rule (abutting 0.42 um strips 0.15 and 0.915 um from their edges, or 0.185 and 0.40 um across one site). At 1.06 um the strips are joined and at 1.07 um they stay apart.
+     - serious
+     - An n strip within 0.92 um of a side edge sits exactly 0.15 or 0.185 um from it and covers the top 0.33 um of the n band, and every other n strip keeps 0.92 um from both edges, so no distance between strips of neighbouring cells can reach 1.065 um. The rule is the section ``[edge_strips]`` of the rule table.
+     - The relation tests ``edge_far_one_site``, ``edge_reach_short``, ``edge_window_short`` and ``test_edge_strips_across_two_sites`` in ``tests/test_rules.py``; ``test_edge_strip_rule`` in ``tests/test_sticks.py`` (0.145, 0.155, 0.180, 0.190 and 0.915 um refused); ``test_n_strips_keep_the_edge_window`` on every drawn cell in ``tests/test_cells.py``; signoff's drc on ``ecrow_gaps``.
+   * - 2
+     - Magic's result is not mirror-symmetric. The failing arrangement fails in the flipped row only and with the latch on the left only, so a gap array that placed each pair in one left-right order would cover 8 of the 16 placements of a pair and could miss the fault.
+     - serious
+     - The gap array places every ordered pair in all four orientation pairs, in upright and flipped rows.
+     - ``test_gap_array_holds_every_ordered_pair_once`` and ``test_gap_array_holds_the_flipped_latch_inverter_placement`` in ``tests/test_corners.py``; the fault ``latch_edge_strip_low``, which signoff's faults check requires drc to catch on ``ecrow_gaps``.
+   * - 3
+     - The plan explained the error as a 0.47 um bridge. The upright mirror image has the same bridge and passes. The error is a 0.23 um sliver that Magic's 0.7 um bridge leaves past the inverter's regrown hvntm, and it needs the latch's middle strip.
+     - not a fault (wording)
+     - The template page describes Magic's regrowth and the case without the bridge height.
+     - none needed
+
+The fresh reviewer found no fault. Every legal placement that it built was clean in both decks:
+
+* the failing row as drawn now, its upright mirror and both reversed orders, and the flipped row stacked under its upright mirror with the upper row moved by 0, 1 and 2 sites;
+* the gap array ``ecrow_gaps`` itself (384 cases);
+* diagonal neighbours across VGND and across VPWR for every ordered pair of the four cells other than fill, in all four orientation pairs, with the upper cell one site after or before the lower one and with the left or right edges one site in or out (344 tiles a rail);
+* tap cells with one and two sites of ``ecrow__fill_1`` to every row cell in both orientations, in four rows that share both rails, each started one site further along, so that tap cells also stand diagonally one site apart.
+
+As a control, the reviewer applied the fault patch ``tests/faults/latch_edge_strip_low.patch`` to a second copy. The failing row and the stacked row with a one-site shift then failed Magic's hvntm.1 twice at (9.377, 3.425) and (9.95, 3.425), while the upright mirror and both reversed rows passed and the KLayout deck was clean everywhere. The reviewer also probed the numbers behind the rule off the site grid: an inverter strip 0.185 um from its edge against a latch strip 0.15 um from its edge, with stretched fill between, in all four mirror images.
+
+=============  ===============================  ===================================
+Strip spacing  Latch strip covering the window  Latch strip on the band's bottom
+=============  ===============================  ===================================
+1.06 um        clean in all four                hvntm.1 in one of four
+1.065 um       hvntm.2 in all four              hvntm.2 in one of four
+1.07 um        clean in all four                clean in all four
+1.075 um       clean in all four                clean in all four
+=============  ===============================  ===================================
+
+The diagonal placements one site apart were not part of any array before this review, so the corner array now places every pair of cells other than fill at those two offsets too (``after_gap`` and ``before_gap`` in ``ecrow.corners``). The reviewer did not run lvs, pex, abutment or the unit tests, nor gaps of three or more sites, where the nearest strips are at least 1.74 um apart.

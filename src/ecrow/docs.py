@@ -194,7 +194,10 @@ LATCH_STUDY = [
     ("B resized", (0.449, 0.421, 0.342, 0.408, 0.081, 0.255, -0.062, -0.227, 0.264, 2.26, 2.38)),
     ("ecrow__dlxtp_1, schematic", (0.431, 0.415, 0.314, 0.393, 0.089, 0.252, -0.064, -0.229, 0.272, 2.21, 2.11)),
     ("ecrow__dlxtp_1, extracted", (0.613, 0.562, 0.385, 0.484, 0.070, 0.307, -0.044, -0.298, 0.384, 3.03, 3.03)),
+    ("ecrow__dlxtp_1, extracted, edge strip at the band's top",
+     (0.610, 0.560, 0.385, 0.484, 0.073, 0.309, -0.047, -0.300, 0.383, 3.03, 2.88)),
 ]
+EDGE_STRIP_RUN = "e43e771"
 
 
 def latch_section():
@@ -225,7 +228,10 @@ def latch_section():
     lines += [
         "The netlists are ``benches/latch_study/candidate_a.cdl``, ``candidate_b.cdl`` and "
         "``candidate_b_sized.cdl``, the cell's schematic ``cells/ecrow__dlxtp_1/ecrow__dlxtp_1.cdl`` and "
-        "``build/extracted/ecrow__dlxtp_1.spice``. The pulse width is the greater of Q rising and Q falling.",
+        "``build/extracted/ecrow__dlxtp_1.spice``. The pulse width is the greater of Q rising and Q falling. "
+        f"The last row was printed in the same way on commit ``{EDGE_STRIP_RUN}``, after the latch's first n strip "
+        "moved to the top of the n band for the edge window. It changed each figure by 3 ps at most and took "
+        "0.15 fF off GATE.",
         "",
         "A is fast from GATE to Q, but it misses D to Q, needs a setup of 0.286 ns for D rising and loads GATE "
         "with 2.98 fF, because GATE drives both clocked stages. B closes both stages one inverter delay later, "
