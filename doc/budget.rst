@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must finish within 60 minutes. Each step of ``.ci/run`` prints its own time, and the table holds two runs of it on a clean clone of commit ``3eea2e5``, with a read-only copy of the shared folder beside it and an empty HOME, on a machine with 8 cores:
+CI must finish within 60 minutes. Each step of ``.ci/run`` prints its own time, and the table holds two runs of it on a clean clone of commit ``2bab207``, with a read-only copy of the shared folder beside it and an empty HOME, on a machine with 8 cores:
 
 * 8 cores: ``env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME=<empty> CI=true bash .ci/run``
 * 2 cores: the same command under ``taskset -c 0,1``, so that every process of the run shares cores 0 and 1.
@@ -16,44 +16,48 @@ CI must finish within 60 minutes. Each step of ``.ci/run`` prints its own time, 
      - Measured on 2 cores
    * - Install (``install``)
      - 3 min
-     - 33 s
+     - 35 s
      - 3 min
-     - 36 s
+     - 35 s
    * - Cells, extraction (``primitives``, ``cells``, ``lef``, ``corners``, ``extract``)
      - 3 min
-     - 140 s
+     - 31 s
      - 6 min
-     - 179 s
+     - 33 s
    * - Characterisation (``lib``, ``verilog``)
      - 4 min
-     - 126 s
+     - 163 s
      - 10 min
-     - 425 s
+     - 665 s
    * - Block (``tech``, ``block-netlist``, ``block-flow``, ``block-stream``)
      - 3 min
-     - 4 s
-     - 5 min
      - 6 s
-   * - Unit tests and abstract checks (``tests``, ``lefcheck``, ``access``, ``area``)
+     - 5 min
+     - 7 s
+   * - Unit tests and abstract checks (``tests``, ``lefcheck``, ``access``)
      - 6 min
-     - 216 s
+     - 346 s
      - 6 min
-     - 235 s
+     - 323 s
    * - signoff (``signoff-primitives``, ``signoff-primitives-mag``, ``signoff``)
      - 20 min
-     - 398 s
+     - 942 s
      - 30 min
-     - 580 s
+     - 1316 s
    * - Whole run
      - 60 min
-     - 917 s
+     - 1523 s
      - 60 min
-     - 1461 s
+     - 2379 s
 
-The unit tests' budget was 3 minutes until the latch's tests arrived. Their searches and sweeps on the development netlist run in ngspice and take about 150 s of the step on either number of cores.
+The characterisation on 2 cores is 65 s over its budget of 10 minutes, and the row stays open in ``signoff/pending``. The same step took 425 s on 2 cores at commit ``3eea2e5``. On 8 cores it took 126 s at that commit, 152 s in ``make all`` on a working tree of commit ``587bcea``, whose latch is still the one of ``3eea2e5``, and 163 s at ``2bab207``, so most of the rise is not in the cells. Its wall time is set by the latch's searches, up to 20 transients a point.
 
-The characterisation at that commit is 26 jobs: leakage, input capacitance and one arc for ``ecrow__inv_1``, leakage for ``ecrow__conb_1``, and for ``ecrow__dlxtp_1`` leakage, capacitance, its two arcs, four constraint searches and the pulse-width search, at both corners. Its wall time is set by the latch's searches, 60 to 95 s a job on 8 cores, of which about 7 s a job is spent loading the models.
+The unit tests' budget was 3 minutes until the latch's tests arrived. Their searches and sweeps on the development netlist run in ngspice. In a run of ``pytest --durations=15`` on the 8-core clone, the fine sweeps of pulse width, hold and setup were the longest tests, at 27 to 47 s each.
 
-The block step places and routes ``ecrow_reg8`` (98 instances), and OpenROAD's flow takes 3 to 4 s of it on either number of cores. The flow runs on one thread.
+The characterisation at commit ``2bab207`` is 26 jobs: leakage, input capacitance and one arc for ``ecrow__inv_1``, leakage for ``ecrow__conb_1``, and for ``ecrow__dlxtp_1`` leakage, capacitance, its two arcs, four constraint searches and the pulse-width search, at both corners. On 8 cores the latch's searches took 37 to 99 s a job.
 
-The signoff step runs ``signoff/primitives.toml`` on the GDS (34 s on 8 cores, 44 s on 2) and on the .mag (43 s and 65 s), then ``signoff/ecrow.toml`` (321 s and 471 s). In the last, the four faults take 162 s and 228 s, and the routed check on the block takes 23 s and 71 s. The faults ``tap_nsdm_at_vpwr`` and ``nwell_stops_at_vpwr`` rebuild their copies with ``make cells``, and the two LEF faults run ``make lefcheck`` and ``make access`` in theirs.
+The extraction step extracts the row cells alone, in 2 to 5 s. The corner, edge and gap arrays are extracted by signoff itself, and before commit ``75be216`` the build extracted them too, which took 311 s of the step on 8 cores.
+
+The block step places and routes ``ecrow_reg8`` (98 instances), and OpenROAD's flow takes 4 to 5 s of it on either number of cores. The flow runs on one thread.
+
+The signoff step runs ``signoff/primitives.toml`` on the GDS (46 s on 8 cores, 57 s on 2) and on the .mag (57 s and 62 s), then ``signoff/ecrow.toml`` (839 s and 1197 s). In the last, drc takes 250 s and 243 s, lvs and pex 331 s and 476 s, most of it on the corner array (1344 tiles) and the gap array (384 cases), and the five faults 504 s and 718 s. The faults ``tap_nsdm_at_vpwr``, ``nwell_stops_at_vpwr`` and ``latch_edge_strip_low`` rebuild their copies with ``make cells`` and run drc on every cell and array, and the two LEF faults run ``make lefcheck`` and ``make access`` in theirs.

@@ -70,14 +70,16 @@ This placement is one of the array's cases (flipped row, latch mirrored, one sit
 Results
 -------
 
-===============================================  =====================================================================================================
-Run                                              Result
-===============================================  =====================================================================================================
-``.ci/run`` on a clean clone of commit 13c4e25   drc, lvs and pex pass on ``ecrow_corners`` (744 tiles, 1216 devices)
-signoff's drc with this array on commit 7943ec8  drc fails, KLayout reports nsdm.1, nsdm.2, psdm.1 and psdm.2 (54 each) at the tap corners across VPWR
-===============================================  =====================================================================================================
+=====================================================  =====================================================================================================
+Run                                                    Result
+=====================================================  =====================================================================================================
+``.ci/run`` on a clean clone of commit 13c4e25         drc, lvs and pex pass on ``ecrow_corners`` (744 tiles, 1216 devices)
+signoff's drc with this array on commit 7943ec8        drc fails, KLayout reports nsdm.1, nsdm.2, psdm.1 and psdm.2 (54 each) at the tap corners across VPWR
+``.ci/run`` on a clean clone of commit 2bab207         drc, lvs and pex pass on ``ecrow_corners`` (1344 tiles, 9920 devices), ``ecrow_edges`` (92 devices) and ``ecrow_gaps`` (384 cases, 3840 devices)
+the fault ``latch_edge_strip_low`` in the same run     drc fails on ``ecrow_gaps``, Magic reports hvntm.1 at 6 places, (9.377, 64.475) and (9.95, 64.475) among them
+=====================================================  =====================================================================================================
 
-The second row is kept as the fault ``tap_nsdm_at_vpwr`` in ``signoff/ecrow.toml``. Its patch draws the tap cell's nsdm up to the VPWR edge again, and signoff's faults check requires the drc check on the array to fail.
+The second row is kept as the fault ``tap_nsdm_at_vpwr`` in ``signoff/ecrow.toml``. Its patch draws the tap cell's nsdm up to the VPWR edge again, and signoff's faults check requires the drc check on the array to fail. The fault in the last row puts the latch's first n strip back on the bottom of the n band. The KLayout deck reads the drawn hvntm stripe and stays clean on it, so only Magic's regrown hvntm catches it.
 
 Limits
 ------
