@@ -776,7 +776,8 @@ def measure(diagram, rules=None):
         bottom, top = diagram.extents.get(pin, (rules.pins.bottom, rules.pins.top))
         bars[pin] = (x - half_bar, nm(bottom), x + half_bar, nm(top))
         li1.append((pin, f"pin {pin}", bars[pin]))
-    # A crossing runs on into the straps of its own net below and above it, as the cell draws it
+
+    # Run each crossing on into the straps of its own net below and above it, as the cell draws it
     straps_of = [(net, box) for net, name, box in li1 if " contact " in name]
     for net, track in diagram.crossings.items():
         if not 0 <= track < diagram.sites:
@@ -991,8 +992,8 @@ DLXTP_1 = {
 }
 
 # The CLK inverter holds the left edge window, because the latch's n strip at the top of the band would bring its
-# end caps within the poly spacing of the MP3 and MP4 pads. CLKN runs in met1 over the CLK pin, and CLK passes
-# above the short GATE pin.
+# end caps within the poly spacing of the MP3 and MP4 pads. CLKN runs in met1 over the CLK pin, and CLK is to pass
+# above the short GATE pin, a lane that the model does not prove.
 DLCLKP_1 = {
     "name": "ecrow__dlclkp_1",
     "sites": 21,
