@@ -81,10 +81,8 @@ def test_tile_pairs_have_fill_beside_them(array):
 
 @pytest.fixture(scope="module", params=["corners", "edges", "gaps"])
 def either(request):
-    """The corner, edge and gap arrays in turn."""
-    built = {"corners": corners.plan, "edges": corners.edge_plan, "gaps": corners.gap_plan}[request.param]()
-    print(f"{request.param} array: {built.rows} rows, {built.length} sites")
-    return built
+    """The corner, edge and gap arrays in turn, as their own fixtures built them."""
+    return request.getfixturevalue({"corners": "array", "edges": "edges", "gaps": "gaps"}[request.param])
 
 
 def test_rows_are_filled_end_to_end(either):

@@ -241,7 +241,7 @@ def relations(rules):
         problems.append("two band-filling p strips facing across VPWR come within the diffusion spacing")
 
     # n strips near a side edge
-    edge, site_width = rules.edge_strips, site.width
+    edge = rules.edge_strips
     apart = edge.hvntm_space + 2 * edge.regrow
     if edge.near < bands.edge_clearance - EPS:
         problems.append(f"an edge strip {edge.near} um from the side edge lies inside the edge clearance "
@@ -251,11 +251,11 @@ def relations(rules):
     if not ascending(edge.joined, apart):
         problems.append(f"n strips {edge.joined} um apart, which Magic joins, reach the {apart:.3f} um at which "
                         "their grown hvntm stays apart")
-    if 2 * edge.far + site_width > edge.joined + EPS:
-        problems.append(f"two edge strips {edge.far} um from their edges stand {2 * edge.far + site_width:.3f} um "
+    if 2 * edge.far + site.width > edge.joined + EPS:
+        problems.append(f"two edge strips {edge.far} um from their edges stand {2 * edge.far + site.width:.3f} um "
                         f"apart across one site, more than the {edge.joined} um at which Magic joins them")
-    if 2 * edge.near + 2 * site_width < apart - EPS:
-        problems.append(f"two edge strips {edge.near} um from their edges stand {2 * edge.near + 2 * site_width:.3f} um "
+    if 2 * edge.near + 2 * site.width < apart - EPS:
+        problems.append(f"two edge strips {edge.near} um from their edges stand {2 * edge.near + 2 * site.width:.3f} um "
                         f"apart across two sites, less than the {apart:.3f} um at which their grown hvntm stays apart")
     if edge.near + edge.reach < apart - EPS:
         problems.append(f"an n strip {edge.reach} um from a side edge stands {edge.near + edge.reach:.3f} um from a "

@@ -756,6 +756,7 @@ def measure(diagram, rules=None):
     rail_li1 = -(-nm(rules.rails.li1_width) // 2)
     li1 = [(RAILS["n"], "rail VGND", (0, 0, width, rail_li1)),
            (RAILS["p"], "rail VPWR", (0, height - rail_li1, width, height))]
+    contact_straps = []
     for band in BANDS:
         for net, centre, item in contacts[band]:
             low, high = contact_window(rules, item, net)
@@ -763,7 +764,8 @@ def measure(diagram, rules=None):
                 problems.append(f"strip '{item.strip.text}' leaves {um(max(high - low, 0)):.3f} um for its {net} "
                                 f"contacts, less than the {draw.licon} um contact")
                 continue
-            li1.append((net, f"{band} contact {net}", strap(rules, item, net, centre)))
+            contact_straps.append((net, strap(rules, item, net, centre)))
+            li1.append((net, f"{band} contact {net}", contact_straps[-1][1]))
     strap_y0, strap_y1 = cut_y0 - nm(draw.li1_licon_end), cut_y0 + licon + nm(draw.li1_licon_end)
     for net, pad, box, cut in pad_boxes:
         li1.append((net, f"pad {pad.track}", (cut[0], strap_y0, cut[2], strap_y1)))
@@ -778,13 +780,12 @@ def measure(diagram, rules=None):
         li1.append((pin, f"pin {pin}", bars[pin]))
 
     # Run each crossing on into the straps of its own net below and above it, as the cell draws it
-    straps_of = [(net, box) for net, name, box in li1 if " contact " in name]
     for net, track in diagram.crossings.items():
         if not 0 <= track < diagram.sites:
             problems.append(f"crossing {net} lies on track {track}, outside the cell")
         x = track_x(rules, track)
         low, high = nm(bands.ndiff_top), nm(bands.pdiff_bottom)
-        for strap_net, box in straps_of:
+        for strap_net, box in contact_straps:
             if strap_net == net and overlap(box[0], box[2], x - half_bar, x + half_bar) > 0:
                 low, high = min(low, box[3]), max(high, box[1])
         li1.append((net, f"crossing {net}", (x - half_bar, low, x + half_bar, high)))
