@@ -47,7 +47,7 @@ Delay and slew tables are 7 by 7. Constraint tables (setup and hold) are 3 by 3 
    * - Delay and slew
      - The related pin rises and then falls at each grid point, with the side inputs at each state that lets the arc switch. Each table entry takes the side state with the greatest delay.
    * - Input capacitance
-     - Charge drawn from the input's source over a rising and a falling edge, divided by VDD, at the third slew (0.12 ns) with the least load on every output. ``capacitance`` is the mean of the two.
+     - Charge drawn from the input's source over a rising and a falling edge, divided by VDD, at the third slew (0.12 ns) with the least load on every output. ``capacitance`` is the mean of the two. Every other input is held low, so the latch's D is taken with the latch closed and the clock gate's CLK with GATE low, where the gate is disabled and its NAND does not switch. In another state an input can draw more. For example, the CLK pin of an enabled ``ecrow__dlclkp_1`` draws 9.93 fF at ``tt_025C_3v30`` (the table under "Clock gate topology" on the template page, run on commit ``366f97c``), where the typical Liberty gives 8.88 fF.
    * - Leakage
      - VPWR current times VDD at the operating point of each input state, one value for each ``when``. A latch has a value for each stored state as well (see Latches). ``cell_leakage_power`` is the mean over the states.
    * - Internal energy
