@@ -68,7 +68,8 @@ foreach inst [[ord::get_db_block] getInsts] {
 }
 
 # Floorplan with a row height of margin on every side
-# The margin holds the pins, and the shapes that cells draw past their outline (the tap cell's psdm).
+# The margin holds the pins, and the shapes that cells draw past their outline (nwell and hvi, and the tap cell's psdm
+# and p-tap).
 step floorplan
 initialize_floorplan -site $block_site -utilization $block_utilisation -aspect_ratio 1 \
     -core_space $block_row_height

@@ -38,7 +38,7 @@ Pin access      the access points of every used signal pin counted into ``build/
 Output          ``build/block/ecrow_reg8.odb`` and ``ecrow_reg8.def``
 ==============  =================================================================================================
 
-The margin keeps the tap cell's psdm (0.38 um below its outline), the nwell and hvi of the top row (0.1 um above its outline) and the IO pins inside the die. The taps at the row ends also keep logic cells away from the ends, where Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) would fail.
+The margin keeps the tap cell's psdm (0.38 um below its outline), the hvi of the bottom row (0.28 um below its outline), the nwell and hvi of the top row (0.1 um above its outline) and the IO pins inside the die. The taps at the row ends also keep logic cells away from the ends, where Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) and the kit's 0.18 um hvi enclosure of diffusion (diff/tap.22) would fail.
 
 ``block/stream.py`` then writes ``build/block/ecrow_reg8.gds`` with KLayout. It reads the DEF over the LEFs, takes every cell from its own GDS, and writes the routing on the kit's GDS layers. signoff's routed check compares each cell in that GDS with the cell as now drawn.
 

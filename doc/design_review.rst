@@ -1,7 +1,7 @@
 Design review
 =============
 
-ecrow's plan went through a design review before any layout was drawn, and a second review of the clock gate, the latches and the abstracts followed. After the first row cells landed, three faults of the template were found and repaired, and the repair was reviewed twice. The device templates of Release 1 were reviewed before they landed, and so were the latch layout and the one-site gap rule. Two fresh reviewers worked cases on the clock gate's layout before it landed. Each finding was raised with a case that fails. The tables below give each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where that test belongs to later work, the entry says "not built yet", and the item has a row in ``signoff/pending`` until it is built.
+ecrow's plan went through a design review before any layout was drawn, and a second review of the clock gate, the latches and the abstracts followed. After the first row cells landed, three faults of the template were found and repaired, and the repair was reviewed twice. The device templates of Release 1 were reviewed before they landed, and so were the latch layout and the one-site gap rule. Two fresh reviewers worked cases on the clock gate's layout before it landed, and two more on the tap cell's hvi enclosure. Each finding was raised with a case that fails. The tables below give each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where that test belongs to later work, the entry says "not built yet", and the item has a row in ``signoff/pending`` until it is built.
 
 First review
 ------------
@@ -435,3 +435,39 @@ The clock gate ``ecrow__dlclkp_1`` changed the template in three places: CLK, an
 The cases that held were: mcon and via1 stacks on GATE's three free tracks beside the CLK wire, clean in both decks (0.17 um to the wire and 0.175 um to the pad on track 5 with a via, 0.185 um with an mcon alone); the mcon on each pad contact, clean in the cell's own drc; the LEF's antenna gate areas against the devices (CLK 2.17 um2, GATE 0.53 um2); and the schematic read against its function. Worked by hand and not run: a neighbour's mcon at y = 2.035 um on its edge track (0.67 um from CLK's first landing), the band-filling NAND strip under a flipped row (end caps 0.21 um apart, p diffusion 0.47 um apart across VPWR), and the n strips against the edge window. The reviewer did not run the whole sign-off, pex, characterisation or a routed block.
 
 The second reviewer measured on the GDS that GN's li1 along the gate contact row keeps 0.375 um from the GCLK inverter's VGND strap and 0.405 um from its VPWR strap, and that the NAND's p lane keeps exactly the li1 spacing (0.17 um) to the pads below it and 0.55 um to EN's lane. ``ecrow_edges`` and every other pair of ``ecrow_gaps`` with the clock gate were clean in its run, and ``make access`` counted GCLK's nine access points in the LEF and the GDS. It worked by hand, and did not run, the band-filling GCLK pfet under a flipped row (0.47 um of p diffusion and 0.21 um of poly across VPWR, as for ``ecrow__inv_1``) and a router via on GCLK's track beside a mirrored inverter. It did not run the corner array, pex, characterisation or a routed block.
+
+Review of the tap cell's hvi enclosure
+--------------------------------------
+
+The tap cell's p-tap ran from the VGND edge to 0.255 um, 0.14 um in from the side edges, and hvi began at VGND. At the end of a row and along an outer VGND edge, where no other cell's hvi continues, the p-tap broke the kit's 0.18 um hvi enclosure of diffusion and taps (diff/tap.22), which sky130A_mr.drc does not hold. The first change stood the p-tap 0.18 um in from the side edges and drew every cell's hvi 0.18 um past VGND. One fresh reviewer who had the requirements and that change built 51 placements in a copy and ran them through signoff's drc (the KLayout deck and Magic's full rules) and through the hvi rules of the kit's full KLayout deck, and found entry 1. The p-tap then crossed VGND, and a second fresh reviewer worked the redrawn change in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two tap cells across VGND, the upper one site along from the lower, met with their p-taps along 0.12 um of VGND only. KLayout's difftap.1_c and Magic's diff/tap.1 (0.15 um) flagged each such pair, at (2.16, 4.07) and (2.64, 4.07) in the reviewer's two rows. signoff's drc failed on every part of the corner array and on ``ecrow_gaps``, whose spacer taps stand one site apart in places.
+     - serious
+     - The p-tap reaches 0.1 um past VGND, so two such p-taps also overlap by 0.2 um in y and the neck between them is 0.233 um wide. hvi reaches 0.28 um past VGND to keep its enclosure of the p-tap.
+     - The neck relation of ``ecrow.rules`` (cases ``ptap_neck_narrow`` and ``ptap_inset_apart`` in ``tests/test_rules.py``) and signoff's drc on the corner array parts and ``ecrow_gaps``.
+
+On the first change the hvi rules held in every case of the first reviewer, the corner, edge and gap arrays included: single upright and flipped rows with tap / tap, tap / fill_1 / tap and tap / two fill_1 / tap, every cell beside a tap at a row end in both orientations, two- and three-row stacks with diagonal taps, a tap above a one-site fill gap, tap over tap at offsets from -3 to +3 sites across VGND and VPWR, and ragged row ends. Magic's full rules raised nothing about the hvi past VGND.
+
+On the redrawn change the second reviewer found no fault. Its cases passed signoff's drc and a throwaway script with the kit's full-deck rules hvdifftap.14 to 25, difftap.1, difftap.3, hvi.1 and hvi.2, hvntm.1 to 3 and 6a, and the implant widths and spacings. That script reported hvdifftap.22 at every tap cell on the earlier commit 403acdd, and the 0.12 um neck with the p-tap forced back to VGND, so it sees both faults.
+
+=================================================================================================  ======
+Cases                                                                                              Blocks
+=================================================================================================  ======
+Tap over tap across VGND and VPWR, offsets -3 to +3 sites, all four flips                          56
+Three stacked rows of taps, both row parities, every pair of offsets                               98
+The tap cell above and below each row cell, drawn and mirrored, offsets -4 sites to width plus 2   800
+Single rows and two- and three-row blocks with outer VGND edges, rows shifted -3 to +3 sites       58
+Runs of abutting taps, or taps one fill_1 apart, under a run shifted -3 to +3 sites                70
+=================================================================================================  ======
+
+A four-row stack with both outer edges on VGND and taps across the inner VGND at offsets from -3 to +3 also passed lvs. signoff's drc and abutment on ``signoff/ecrow.toml`` passed in the reviewer's copy, the rule and cell tests passed, the template page was written again unchanged, and the LEFs equal the committed ones. The reviewer worked by hand that the p-tap keeps 0.28 um from the other row's nsdm, 0.39 um from its lowest poly and 0.525 um from its lowest diffusion, and that Magic's pwell and regrown hvntm around the p-tap reach 0.23 um and 0.285 um into the other row, short of its hvntm at 0.44 um. The reviewers did not run pex, the block flow, the Magic LEF test or the faults.

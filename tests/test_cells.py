@@ -69,10 +69,13 @@ def test_latch_edge_strip_on_the_band_bottom_is_refused(drawn):
 
 
 # Shapes allowed past the outline, as (below VGND, above VPWR) in nm
-# nwell and hvi reach the overhang past VPWR in every cell, and the tap cell's psdm reaches below VGND.
+# nwell and hvi reach the overhang past VPWR in every cell, hvi also reaches past VGND, and the tap cell's psdm and
+# p-tap reach below VGND.
 OVERHANG = nm(RULES.wells.overhang)
-PAST_OUTLINE = {layers.number("nwell"): (0, OVERHANG), layers.number("hvi"): (0, OVERHANG)}
-TAP_PAST_OUTLINE = {layers.number("psdm"): (-nm(RULES.implants.psdm_bottom_tap), 0)}
+HVI_BELOW = nm(RULES.wells.hvi_below)
+PAST_OUTLINE = {layers.number("nwell"): (0, OVERHANG), layers.number("hvi"): (HVI_BELOW, OVERHANG)}
+TAP_PAST_OUTLINE = {layers.number("psdm"): (-nm(RULES.implants.psdm_bottom_tap), 0),
+                    layers.number("tap"): (-nm(RULES.taps.ptap_bottom), 0)}
 
 
 def past_outline(cell, name):
@@ -91,21 +94,23 @@ def past_outline(cell, name):
 
 
 @pytest.mark.parametrize("name", cells.NAMES)
-def test_only_wells_and_tap_implant_pass_the_outline(drawn, name):
+def test_only_wells_and_tap_shapes_pass_the_outline(drawn, name):
     found = past_outline(drawn[name], name)
     print(f"{name}: {len(found)} shapes past the outline that the template does not allow")
     assert found == []
 
-    # Both wells reach exactly the overhang over the whole width
+    # Both wells reach exactly the overhang over the whole width, and hvi exactly its reach past VGND
     (_, _, width, _), = boxes(drawn[name], "prBoundary")
     for layer in ("nwell", "hvi"):
         assert any(x0 == 0 and x1 == width and y1 == HEIGHT + OVERHANG for x0, _, x1, y1 in boxes(drawn[name], layer))
+    assert any(x0 == 0 and x1 == width and y0 == -HVI_BELOW for x0, y0, x1, _ in boxes(drawn[name], "hvi"))
 
 
 # Move one shape of inv_1 past its outline, and raise the nwell one grid step further
 @pytest.mark.parametrize("layer, y0, y1, fails", [
     ("nwell", 3000, HEIGHT + OVERHANG, False), ("nwell", 3000, HEIGHT + OVERHANG + 5, True),
     ("hvi", 3000, HEIGHT + OVERHANG + 5, True), ("li1", 3000, HEIGHT + 5, True), ("psdm", -5, 200, True),
+    ("hvi", -HVI_BELOW, 200, False), ("hvi", -HVI_BELOW - 5, 200, True), ("tap", -5, 200, True),
 ])
 def test_shape_past_the_outline_is_found(drawn, layer, y0, y1, fails):
     cell = drawn["ecrow__inv_1"].copy("moved")
@@ -113,6 +118,37 @@ def test_shape_past_the_outline_is_found(drawn, layer, y0, y1, fails):
                              datatype=layers.number(layer)[1]))
     found = past_outline(cell, "ecrow__inv_1")
     print(f"{layer} from {y0} to {y1} nm: {found}")
+    assert bool(found) == fails
+
+
+# Taps that the cell's own hvi does not enclose by the kit's hvi enclosure, at a row end or an outer VGND edge
+def taps_outside_hvi(cell):
+    margin = RULES.wells.hvi_enclosure
+    hvi = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layers.number("hvi")]
+    found = []
+    for x0, y0, x1, y1 in boxes(cell, "tap"):
+        grown = gdstk.rectangle((x0 / 1000 - margin, y0 / 1000 - margin), (x1 / 1000 + margin, y1 / 1000 + margin))
+        if gdstk.boolean(grown, hvi, "not", precision=1e-4):
+            found.append((x0, y0, x1, y1))
+    return found
+
+
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_taps_keep_the_hvi_enclosure_inside_the_cell(drawn, name):
+    found = taps_outside_hvi(drawn[name])
+    print(f"{name}: {len(boxes(drawn[name], 'tap'))} taps, {len(found)} closer than "
+          f"{RULES.wells.hvi_enclosure} um to the edge of the cell's hvi")
+    assert found == []
+
+
+# Add a tap to the tap cell at the hvi enclosure, then one grid step closer to a side edge and to the hvi's bottom
+@pytest.mark.parametrize("x0, y0, fails", [(180, 0, False), (175, 0, True), (180, -HVI_BELOW + 175, True)])
+def test_tap_closer_than_the_hvi_enclosure_is_found(drawn, x0, y0, fails):
+    cell = drawn["ecrow__tap_1"].copy("moved")
+    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x0 / 1000 + 0.3, y0 / 1000 + 0.255),
+                             layer=layers.number("tap")[0], datatype=layers.number("tap")[1]))
+    found = taps_outside_hvi(cell)
+    print(f"tap at ({x0}, {y0}) nm: {found}")
     assert bool(found) == fails
 
 

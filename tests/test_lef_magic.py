@@ -245,8 +245,9 @@ def compare(name, ecrow_path, magic_path):
 
 # Misses measured with Magic 8.3.629
 MAGIC_MISSES = {
-    "ecrow__tap_1": "Magic's -pinonly LEF adds LAYER pwell RECT 0.010 -0.130 0.950 0.000 to VGND. The GDS draws "
-                    "no pwell, and Magic grows it from the p-tap on reading (pwell 0.010 -0.130 0.950 0.385 in the .mag)",
+    "ecrow__tap_1": "Magic's -pinonly LEF adds LAYER pwell RECT 0.050 -0.230 0.910 0.000 to VGND. The GDS draws "
+                    "no pwell, and Magic grows it from the p-tap on reading (pwell 0.050 -0.230 0.910 0.385 in the .mag). "
+                    "It also adds the nwell past VPWR (0.000 4.070 0.960 4.170) to VPWR",
 }
 CELLS = [pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=LefMismatch, reason=MAGIC_MISSES[name]))
          if name in MAGIC_MISSES else name for name in cells.NAMES]

@@ -138,6 +138,12 @@ def narrow_strip_top(table):
     return table.bands.contact_p_top + table.devices.w_min - table.draw.diff_licon_side - table.draw.licon
 
 
+def neck_straddle_limit(table):
+    """The highest p-tap bottom at which two tap cells across VGND, one site less than a tap cell apart, keep the tap width."""
+    overlap = table.site.width - 2 * table.taps.ptap_inset
+    return -math.sqrt(table.taps.width_min ** 2 - overlap ** 2) / 2
+
+
 # List each relation at its limit
 # Each entry: id, section, key, limit, step to the inside value, step to the value past it, words of the message.
 # The met1 wire widens on both sides of its track, so its steps are doubled.
@@ -196,6 +202,14 @@ RELATIONS = [
     ("tap_pitch_under", "taps", "max_pitch", lambda r: 2 * r.taps.max_distance, 0, -G, "does not keep every diffusion"),
     ("tap_distance_over", "taps", "max_distance", lambda r: r.taps.max_pitch / 2, 0, G, "does not keep every diffusion"),
     ("ptap_in_hvntm", "taps", "ptap_top", lambda r: r.marker.hvntm_bottom, -G, 0, "p-tap band reaches into hvntm"),
+    ("ptap_inset_in_hvi", "taps", "ptap_inset", lambda r: r.wells.hvi_enclosure, 0, -G, "the p-tap stands"),
+    ("ntap_side_in_hvi", "taps", "ntap_side", lambda r: r.wells.hvi_enclosure, 0, -G, "the n-tap stands"),
+    ("hvi_below_short", "wells", "hvi_below", lambda r: r.wells.hvi_enclosure - r.taps.ptap_bottom, 0, -G, "encloses the p-tap"),
+    ("ptap_bottom_low", "taps", "ptap_bottom", lambda r: r.wells.hvi_enclosure - r.wells.hvi_below, 0, -G, "encloses the p-tap"),
+    ("ptap_top_under_reach", "taps", "ptap_top", lambda r: -r.taps.ptap_bottom, 0, -G, "further into the flipped row"),
+    ("ptap_neck_narrow", "taps", "ptap_bottom", neck_straddle_limit, 0, G, "meet in a neck"),
+    ("ptap_inset_apart", "taps", "ptap_inset", lambda r: r.site.width / 2, -G, 0, "less than the tap spacing"),
+    ("hvi_enclosure_wide", "wells", "hvi_enclosure", lambda r: min(r.taps.ptap_inset, r.wells.hvi_below + r.taps.ptap_bottom), 0, G, "less than the hvi enclosure"),
     ("tap_nsdm_on_ntap", "implants", "nsdm_top_tap", lambda r: r.taps.ntap_top, G, 0, "tap cell's nsdm"),
     ("tap_nsdm_on_edge", "implants", "nsdm_top_tap", lambda r: r.site.height, -G, 0, "tap cell's nsdm"),
     ("pdiff_under_ntap", "bands", "pdiff_top", lambda r: r.taps.ntap_top, 0, -G, "n-tap reaches above"),

@@ -1,6 +1,7 @@
 """User guide pages."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -82,7 +83,8 @@ def template_rows(rules):
     rows += [
         ("nwell", f"y = {n(wells.nwell_bottom)} um to {n(wells.overhang)} um past the top edge "
                   f"(y = {n(round(site.height + wells.overhang, 3))} um), full width"),
-        ("hvi", f"the whole cell and {n(wells.overhang)} um past the top edge, as the nwell"),
+        ("hvi", f"the whole cell, {n(wells.overhang)} um past the top edge as the nwell, and "
+                f"{n(wells.hvi_below)} um past the bottom edge"),
         ("hvntm", f"y = {n(marker.hvntm_bottom)} to {n(marker.hvntm_top)} um, full width, in every cell"),
         ("nsdm", f"y = {n(implants.nsdm_bottom)} to {n(wells.nwell_bottom)} um, and "
                  f"{n(implants.psdm_top_tap)} to {n(implants.nsdm_top_tap)} um in the tap cell"),
@@ -372,9 +374,10 @@ def band_filling_section(rules):
     # Tabulate the shapes past the outline
     lines += heading("Shapes past the outline", "-")
     lines += [
-        "Three shapes reach past a cell's outline. In a block the nwell and hvi lie inside the nwell and hvi of "
-        "the flipped row above VPWR, and the tap cell's psdm lies in the strip along VGND in which no other cell "
-        "draws an implant. At the edge of a block's core they reach out of the core, so the core must keep at "
+        "Four layers reach past a cell's outline. In a block the nwell and hvi lie inside the nwell and hvi of "
+        "the flipped row above VPWR, the hvi past VGND lies inside the hvi of the flipped row below, and the tap "
+        "cell's psdm and p-tap lie in the strip along VGND in which no other cell draws an implant or a diffusion. "
+        "At the edge of a block's core they reach out of the core, so the core must keep at "
         "least this margin to the die edge. A cell's width is its outline's, which these shapes leave "
         "unchanged, and the specification's size rows hold the width.",
         "",
@@ -382,7 +385,9 @@ def band_filling_section(rules):
     lines += grid(["Layer", "Cells", "Edge", "Reach (um)"], [
         ("nwell", "every row cell", "VPWR", n(wells.overhang)),
         ("hvi", "every row cell", "VPWR", n(wells.overhang)),
+        ("hvi", "every row cell", "VGND", n(wells.hvi_below)),
         ("psdm", "ecrow__tap_1", "VGND", n(-rules.implants.psdm_bottom_tap)),
+        ("tap", "ecrow__tap_1", "VGND", n(-rules.taps.ptap_bottom)),
     ])
     return lines
 
@@ -544,6 +549,9 @@ def template_page(rules=None):
 
     # Explain the tap cell
     taps, implants, bands = rules.taps, rules.implants, rules.bands
+    overlap = round(rules.site.width - 2 * taps.ptap_inset, 3)
+    straddle = round(-2 * taps.ptap_bottom, 3)
+    neck = round(math.hypot(overlap, straddle), 3)
     lines += heading("Tap cell", "-")
     lines += [
         "Logic cells hold no taps. The tap cell ecrow__tap_1 is two sites wide and holds a p-tap along the VGND "
@@ -559,11 +567,24 @@ def template_page(rules=None):
         "The nwell edge keeps the 0.34 um that n diffusion "
         "needs from the nwell, and the p band starts 0.33 um inside it, the nwell's enclosure of MV p diffusion.",
         "",
-        "The tap cell swaps the implants. Its psdm covers the p-tap, which lies on the cell edge, so the psdm "
-        "runs across the edge into the neighbouring row. Apart from the wells past VPWR, it is the only shape "
-        "of the tap cell outside its outline. It reaches the height at which nsdm begins in every logic cell, so a tap "
-        "cell in the flipped row below never overlaps the nsdm of a logic cell above it, and each half is the "
-        "0.38 um minimum implant width on its own.",
+        "The tap cell swaps the implants. Its psdm covers the p-tap, which crosses the cell edge, so the psdm "
+        "runs across the edge into the neighbouring row. Apart from the nwell and hvi that every cell draws past "
+        "its outline, the psdm and the p-tap are the only shapes of the tap cell outside it. The psdm reaches the "
+        "height at which nsdm begins in every logic cell, so a tap cell in the flipped row below never overlaps "
+        "the nsdm of a logic cell above it, and each half is the 0.38 um minimum implant width on its own.",
+        "",
+        f"The p-tap stands {n(taps.ptap_inset)} um in from the side edges and reaches {n(-taps.ptap_bottom)} um "
+        f"past VGND, and hvi reaches {n(rules.wells.hvi_below)} um past VGND, so the p-tap keeps the kit's "
+        f"{n(rules.wells.hvi_enclosure)} um hvi enclosure of diffusion and taps (diff/tap.22) at the end of a row "
+        "and along a block's outer VGND edge, where no other cell's hvi continues. Every cell draws the hvi past "
+        "VGND, so that hvi along such an edge stays straight and two tap cells one fill site apart leave no notch "
+        "in it.",
+        "",
+        f"A tap cell in the flipped row, placed one site less than its width along, overlaps this p-tap by "
+        f"{n(overlap)} um in x, and the two p-taps merge into one shape. Because both cross VGND, they also "
+        f"overlap by {n(straddle)} um in y, and the neck between them is {n(neck)} um wide, against the kit's "
+        f"{n(taps.width_min)} um tap width (difftap.1). Two p-taps that ended at VGND would meet along "
+        f"{n(overlap)} um of edge only, and both decks flag that neck.",
         "",
         f"Along VPWR the tap cell keeps psdm, as every other cell does. Its n-tap ends at {n(taps.ntap_top)} um "
         f"and its nsdm at {n(implants.nsdm_top_tap)} um, so the psdm above is the 0.38 um minimum implant width. "
@@ -573,7 +594,9 @@ def template_page(rules=None):
         "",
         f"Every row begins and ends with a tap or fill cell. A logic cell may draw p diffusion as close as "
         f"{n(bands.edge_clearance)} um to its side edge, and at the end of a row nothing continues the nwell "
-        "beyond it, so Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) would fail.",
+        "beyond it, so Magic's 0.33 um nwell enclosure of MV p diffusion (diff/tap.17) would fail. Nothing "
+        f"continues the hvi either, and the kit's {n(rules.wells.hvi_enclosure)} um hvi enclosure of diffusion "
+        "(diff/tap.22) would fail for n and p diffusion alike.",
         "",
     ]
 

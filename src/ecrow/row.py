@@ -18,9 +18,10 @@ def frame(sites, tap=False):
 
     # Outline and markers
     # nwell and hvi reach past VPWR, so that a band-filling pfet in a block's top row keeps its nwell enclosure.
+    # hvi also reaches past VGND, so that the tap cell's p-tap keeps its hvi enclosure along an outer VGND edge.
     shapes.add("prBoundary", 0, 0, W, H)
     shapes.add("areaid.standardc", 0, 0, W, H)
-    shapes.add("hvi", 0, 0, W, H + overhang)
+    shapes.add("hvi", 0, -nm(rules.wells.hvi_below), W, H + overhang)
     shapes.add("nwell", 0, nwell, W, H + overhang)
     shapes.add("hvntm", 0, nm(rules.marker.hvntm_bottom), W, nm(rules.marker.hvntm_top))
 

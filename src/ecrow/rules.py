@@ -19,13 +19,13 @@ SCHEMA = {
     "tracks.met5": ["direction", "offset", "pitch", "width", "spacing", "area"],
     "rails": ["met1_width", "li1_width", "mcon_bottom", "mcon_offset", "mcon_pitch"],
     "pins": ["layer", "min_width", "min_pitch", "access_min", "bottom", "top"],
-    "wells": ["nwell_bottom", "overhang"],
+    "wells": ["nwell_bottom", "overhang", "hvi_below", "hvi_enclosure"],
     "marker": ["hvntm_bottom", "hvntm_top"],
     "implants": ["nsdm_bottom", "psdm_top_tap", "psdm_bottom_tap", "nsdm_top_tap"],
     "bands": ["ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top", "pdiff_fill_top", "gate_contact_bottom",
               "edge_clearance", "contact_n_bottom", "contact_p_top"],
     "edge_strips": ["reach", "near", "far", "window", "regrow", "hvntm_width", "hvntm_space", "joined"],
-    "taps": ["max_distance", "max_pitch", "ptap_bottom", "ptap_top", "ptap_inset", "ntap_bottom", "ntap_top", "ntap_side"],
+    "taps": ["max_distance", "max_pitch", "width_min", "space_min", "ptap_bottom", "ptap_top", "ptap_inset", "ntap_bottom", "ntap_top", "ntap_side"],
     "devices": ["nfet", "pfet", "l_min", "w_min"],
     "draw": ["licon", "licon_space", "licon_gate_space", "diff_licon_end", "diff_licon_side", "tap_licon_end",
              "poly_endcap", "poly_space", "npc_enclosure", "li1_licon_end", "li1_width", "li1_space",
@@ -273,6 +273,28 @@ def relations(rules):
         problems.append(f"a tap every {taps.max_pitch} um does not keep every diffusion within {taps.max_distance} um")
     if not ascending(taps.ptap_top, rules.marker.hvntm_bottom):
         problems.append("the p-tap band reaches into hvntm")
+    if taps.ptap_inset < wells.hvi_enclosure - EPS:
+        problems.append(f"the p-tap stands {taps.ptap_inset} um from a side edge, less than the hvi enclosure "
+                        f"{wells.hvi_enclosure} um at the end of a row")
+    if wells.hvi_below + taps.ptap_bottom < wells.hvi_enclosure - EPS:
+        problems.append(f"hvi {wells.hvi_below} um past VGND encloses the p-tap by less than the hvi enclosure "
+                        f"{wells.hvi_enclosure} um along an outer VGND edge")
+    if -taps.ptap_bottom > taps.ptap_top + EPS:
+        problems.append(f"the p-tap reaches {-taps.ptap_bottom} um past VGND, further into the flipped row's strip "
+                        f"than the {taps.ptap_top} um it reaches above VGND")
+
+    # p-taps of two tap cells across VGND, one site less than a tap cell apart
+    overlap = site.width - 2 * taps.ptap_inset
+    straddle = -2 * min(taps.ptap_bottom, 0)
+    if overlap < EPS and -overlap < taps.space_min - EPS:
+        problems.append(f"the p-taps of two tap cells across VGND, one site less than a tap cell apart, stand "
+                        f"{-overlap:.3f} um apart, less than the tap spacing {taps.space_min} um")
+    elif EPS <= overlap < taps.width_min - EPS and math.hypot(overlap, straddle) < taps.width_min - EPS:
+        problems.append(f"the p-taps of two tap cells across VGND, one site less than a tap cell apart, meet in a "
+                        f"neck {math.hypot(overlap, straddle):.3f} um wide, less than the tap width {taps.width_min} um")
+    if taps.ntap_side < wells.hvi_enclosure - EPS:
+        problems.append(f"the n-tap stands {taps.ntap_side} um from a side edge, less than the hvi enclosure "
+                        f"{wells.hvi_enclosure} um at the end of a row")
     if not ascending(taps.ntap_top, rules.implants.nsdm_top_tap, site.height):
         problems.append("the tap cell's nsdm does not cover its n-tap below the psdm along VPWR")
     if taps.ntap_top > bands.pdiff_top + EPS:
