@@ -1,7 +1,6 @@
 """User guide pages."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -549,9 +548,7 @@ def template_page(rules=None):
 
     # Explain the tap cell
     taps, implants, bands = rules.taps, rules.implants, rules.bands
-    overlap = round(rules.site.width - 2 * taps.ptap_inset, 3)
-    straddle = round(-2 * taps.ptap_bottom, 3)
-    neck = round(math.hypot(overlap, straddle), 3)
+    overlap, straddle, neck = (round(value, 3) for value in table.ptap_neck(rules))
     lines += heading("Tap cell", "-")
     lines += [
         "Logic cells hold no taps. The tap cell ecrow__tap_1 is two sites wide and holds a p-tap along the VGND "

@@ -284,14 +284,13 @@ def relations(rules):
                         f"than the {taps.ptap_top} um it reaches above VGND")
 
     # p-taps of two tap cells across VGND, one site less than a tap cell apart
-    overlap = site.width - 2 * taps.ptap_inset
-    straddle = -2 * min(taps.ptap_bottom, 0)
+    overlap, straddle, neck = ptap_neck(rules)
     if overlap < EPS and -overlap < taps.space_min - EPS:
         problems.append(f"the p-taps of two tap cells across VGND, one site less than a tap cell apart, stand "
                         f"{-overlap:.3f} um apart, less than the tap spacing {taps.space_min} um")
-    elif EPS <= overlap < taps.width_min - EPS and math.hypot(overlap, straddle) < taps.width_min - EPS:
+    elif EPS <= overlap < taps.width_min - EPS and neck < taps.width_min - EPS:
         problems.append(f"the p-taps of two tap cells across VGND, one site less than a tap cell apart, meet in a "
-                        f"neck {math.hypot(overlap, straddle):.3f} um wide, less than the tap width {taps.width_min} um")
+                        f"neck {neck:.3f} um wide, less than the tap width {taps.width_min} um")
     if taps.ntap_side < wells.hvi_enclosure - EPS:
         problems.append(f"the n-tap stands {taps.ntap_side} um from a side edge, less than the hvi enclosure "
                         f"{wells.hvi_enclosure} um at the end of a row")
@@ -332,6 +331,13 @@ def vars_of(space):
     if isinstance(space, SimpleNamespace):
         return {key: vars_of(value) for key, value in vars(space).items()}
     return space
+
+
+def ptap_neck(rules):
+    """Overlap in x and in y, and the neck, of the p-taps of two tap cells across VGND one site less than a tap cell apart."""
+    overlap = rules.site.width - 2 * rules.taps.ptap_inset
+    straddle = -2 * min(rules.taps.ptap_bottom, 0)
+    return overlap, straddle, math.hypot(overlap, straddle)
 
 
 def sites(rules, width):
